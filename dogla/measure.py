@@ -1,0 +1,166 @@
+import math
+import pathlib
+import warnings
+
+import numpy as np
+from scipy import optimize
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# READING NGSPICE OUTPUT
+
+def load_wrdata(path, names):
+    """Read a file written by ngspice's wrdata: a scale column before every vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    widths = {len(row) for row in rows}
+    if widths != {2 * len(names)}:
+        raise MeasureError(f"{path}: {sorted(widths)} columns, expected {2 * len(names)} for {names}")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def window(time, values, start, stop):
+    if stop <= start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the run, {time[0]:g} to {time[-1]:g} s")
+    keep = (time >= start) & (time <= stop)
+    return time[keep], values[keep]
+
+
+def uniform(time, values, start, stop, points=1 << 15):
+    grid = np.linspace(start, stop, points, endpoint=False)
+    window(time, values, start, stop)
+    return grid, np.interp(grid, time, values)
+
+
+# EDGES AND PULSES
+
+def crossings(time, values, level, rising=True):
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def skipped_pulses(input_rises, output_rises, start, stop):
+    """Input periods inside the window that hold other than exactly one output rising edge."""
+    input_rises = np.asarray(input_rises)
+    output_rises = np.asarray(output_rises)
+    periods = [(a, b) for a, b in zip(input_rises[:-1], input_rises[1:]) if a >= start and b <= stop]
+    if not periods:
+        raise MeasureError(f"no whole input period between {start:g} and {stop:g} s")
+    bad = 0
+    for a, b in periods:
+        count = np.count_nonzero((output_rises >= a) & (output_rises < b))
+        bad += count != 1
+    return bad, len(periods)
+
+
+def delays(input_edges, output_edges, limit):
+    """Delay from each input edge to the first output edge after it, within limit."""
+    result = []
+    output_edges = np.asarray(output_edges)
+    for edge in input_edges:
+        later = output_edges[(output_edges > edge) & (output_edges < edge + limit)]
+        if later.size:
+            result.append(later[0] - edge)
+    if not result:
+        raise MeasureError("no output edge follows an input edge")
+    return np.array(result)
+
+
+# TONES
+
+def tone_fit(time, values, frequency, start, stop, harmonics=3):
+    """Least-squares amplitude of each harmonic of frequency, with a DC term."""
+    grid, samples = uniform(time, values, start, stop)
+    columns = [np.ones_like(grid)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * math.pi * k * frequency * grid), np.sin(2 * math.pi * k * frequency * grid)]
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, samples, rcond=None)
+    return [math.hypot(solution[2 * k - 1], solution[2 * k]) for k in range(1, harmonics + 1)]
+
+
+def hann_tone(time, values, frequency, start, stop):
+    """Amplitude of one tone through a Hann window, which rejects the mean and the carrier."""
+    grid, samples = uniform(time, values, start, stop)
+    weights = np.hanning(grid.size)
+    phasor = np.sum(weights * samples * np.exp(-2j * math.pi * frequency * grid))
+    return 2.0 * abs(phasor) / np.sum(weights)
+
+
+def ratio_db(numerator, denominator):
+    if numerator <= 0 or denominator <= 0:
+        raise MeasureError(f"a ratio in dB needs positive amplitudes, got {numerator} and {denominator}")
+    return 20.0 * math.log10(numerator / denominator)
+
+
+# LEVELS, SLOPES AND TIME CONSTANTS
+
+def mean(time, values, start, stop):
+    t, v = window(time, values, start, stop)
+    if t.size < 2:
+        raise MeasureError("too few points for a mean")
+    return np.trapezoid(v, t) / (t[-1] - t[0])
+
+
+def slope(time, values, start, stop):
+    t, v = window(time, values, start, stop)
+    if t.size < 3:
+        raise MeasureError("too few points for a slope")
+    return np.polyfit(t - t[0], v, 1)[0]
+
+
+def first_order(time, values, start, stop):
+    """Fit v = base + step (1 - exp(-(t - start) / tau)); returns the settled value and tau."""
+    t, v = window(time, values, start, stop)
+    t = t - start
+    guess = (v[0], v[-1] - v[0], (stop - start) / 3)
+
+    def model(x, base, step, tau):
+        return base + step * (1 - np.exp(-x / tau))
+
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", optimize.OptimizeWarning)
+        try:
+            (base, step, tau), covariance = optimize.curve_fit(model, t, v, p0=guess, maxfev=5000)
+        except (RuntimeError, ValueError, optimize.OptimizeWarning) as error:
+            raise MeasureError(f"first-order fit failed: {error}") from None
+    spread = math.sqrt(covariance[2, 2]) if np.isfinite(covariance[2, 2]) else math.inf
+    if tau <= 0 or spread > 0.01 * tau:
+        raise MeasureError(f"first-order fit gave tau {tau:g} s +/- {spread:g} s")
+    return base + step, tau
+
+
+def worst_signed(values):
+    values = list(values)
+    if not values or any(not math.isfinite(v) for v in values):
+        raise MeasureError(f"no finite values in {values}")
+    return max(values, key=abs)
+
+
+def percent_error(value, target):
+    return 100.0 * (value / target - 1.0)

@@ -1,0 +1,168 @@
+import math
+
+import numpy as np
+import pytest
+
+from dogla import measure
+from dogla.measure import MeasureError
+
+PERIOD = 1 / 768e3
+
+
+def write_columns(path, time, *vectors):
+    rows = [" ".join(f"{t:.12e} {v[i]:.12e}" for v in vectors) for i, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def square(time, period, duty, delay=0.0, high=1.0):
+    phase = ((time - delay) / period) % 1.0
+    return np.where(phase < duty, high, 0.0)
+
+
+# READING
+
+def test_wrdata_round_trip(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    path = tmp_path / "run.txt"
+    write_columns(path, time, time * 2, time * 3)
+    t, v = measure.load_wrdata(path, ["a", "b"])
+    assert np.allclose(v["a"], 2 * time) and np.allclose(v["b"], 3 * time)
+
+
+def test_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.load_wrdata(tmp_path / "none.txt", ["a"])
+
+
+def test_wrdata_garbled_line(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 1\n1e-9 nonsense\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        measure.load_wrdata(path, ["a"])
+
+
+def test_wrdata_wrong_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 1\n1e-9 2\n")
+    with pytest.raises(MeasureError, match="columns"):
+        measure.load_wrdata(path, ["a", "b"])
+
+
+def test_wrdata_empty(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("\n")
+    with pytest.raises(MeasureError, match="no data"):
+        measure.load_wrdata(path, ["a"])
+
+
+def test_window_outside_run():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.window(time, time, 0, 2e-6)
+
+
+# EDGES
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert np.allclose(measure.crossings(time, values, 0.25), [0.25])
+    assert np.allclose(measure.crossings(time, values, 0.25, rising=False), [2.75])
+
+
+def test_skipped_pulses_none_when_every_period_has_one():
+    inputs = np.arange(0, 20) * PERIOD
+    outputs = inputs + 50e-9
+    assert measure.skipped_pulses(inputs, outputs, 0, 19 * PERIOD) == (0, 19)
+
+
+def test_skipped_pulses_counts_missing_and_extra():
+    inputs = np.arange(0, 20) * PERIOD
+    outputs = list(inputs + 50e-9)
+    del outputs[5]
+    outputs.append(inputs[9] + 0.5 * PERIOD)
+    assert measure.skipped_pulses(inputs, np.sort(outputs), 0, 19 * PERIOD) == (2, 19)
+
+
+def test_skipped_pulses_empty_window():
+    with pytest.raises(MeasureError):
+        measure.skipped_pulses([0.0, PERIOD], [1e-9], 2 * PERIOD, 3 * PERIOD)
+
+
+def test_delays_pick_following_edge():
+    assert np.allclose(measure.delays([0.0, 1.0], [0.3, 1.2, 5.0], 0.5), [0.3, 0.2])
+
+
+# TONES
+
+def test_tone_fit_amplitude_and_harmonic():
+    time = np.linspace(0, 200e-6, 20001)
+    values = 0.5 + 1.2 * np.sin(2 * math.pi * 10e3 * time + 0.3) + 0.01 * np.cos(2 * math.pi * 30e3 * time)
+    first, second, third = measure.tone_fit(time, values, 10e3, 10e-6, 140e-6)
+    assert first == pytest.approx(1.2, rel=1e-3)
+    assert second == pytest.approx(0.0, abs=1e-4)
+    assert third == pytest.approx(0.01, rel=1e-2)
+
+
+def test_tone_fit_ignores_carrier():
+    time = np.linspace(0, 200e-6, 200001)
+    values = 0.8 * np.sin(2 * math.pi * 10e3 * time) + square(time, PERIOD, 0.5) - 0.5
+    assert measure.tone_fit(time, values, 10e3, 35e-6, 165e-6)[0] == pytest.approx(0.8, rel=2e-3)
+
+
+def test_hann_tone_rejects_offset():
+    time = np.linspace(0, 200e-6, 40001)
+    values = 3.0 + 0.1 * np.sin(2 * math.pi * 20e3 * time)
+    assert measure.hann_tone(time, values, 20e3, 60e-6, 160e-6) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_ratio_db_sign_and_scale():
+    assert measure.ratio_db(0.1, 0.005) == pytest.approx(26.0206, abs=1e-3)
+    assert measure.ratio_db(0.005, 0.1) == pytest.approx(-26.0206, abs=1e-3)
+    assert measure.ratio_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.ratio_db(0.1, 0.0)
+
+
+# LEVELS AND TIME CONSTANTS
+
+def test_mean_over_whole_periods():
+    time = np.linspace(0, 100 * PERIOD, 100001)
+    values = square(time, PERIOD, 0.5, high=2.0) - 1.0 + 0.007
+    assert measure.mean(time, values, 10 * PERIOD, 50 * PERIOD) == pytest.approx(0.007, abs=2e-4)
+
+
+def test_slope_sign():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.slope(time, 3.0 - 2e5 * time, 0, 1e-6) == pytest.approx(-2e5)
+
+
+def test_first_order_fit():
+    time = np.linspace(0, 10e-6, 2001)
+    tau = 3.183e-6
+    values = 0.2 + np.where(time > 1e-6, 0.04 * (1 - np.exp(-(time - 1e-6) / tau)), 0)
+    settled, fitted = measure.first_order(time, values, 1e-6, 5e-6)
+    assert settled == pytest.approx(0.24, rel=1e-3)
+    assert fitted == pytest.approx(tau, rel=1e-3)
+
+
+def test_first_order_fit_rejects_flat_noise():
+    time = np.linspace(0, 10e-6, 201)
+    with pytest.raises(MeasureError):
+        measure.first_order(time, np.zeros_like(time), 1e-6, 5e-6)
+
+
+def test_worst_signed_both_orders():
+    assert measure.worst_signed([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst_signed([-3.0, 1.0, 2.0]) == -3.0
+    assert measure.worst_signed([2.5, -1.0]) == 2.5
+    assert measure.worst_signed([-1.0, 2.5]) == 2.5
+    with pytest.raises(MeasureError):
+        measure.worst_signed([])
+    with pytest.raises(MeasureError):
+        measure.worst_signed([1.0, float("nan")])
+
+
+def test_percent_error_sign():
+    assert measure.percent_error(1.04, 1.0) == pytest.approx(4.0)
+    assert measure.percent_error(0.5, 1.0) == pytest.approx(-50.0)

@@ -1,0 +1,144 @@
+import math
+
+import numpy as np
+import pytest
+
+from dogla import post, pwm
+from dogla.benches import TAU_TARGET, load_divider
+from dogla.measure import MeasureError
+
+VDD = 1.2
+PVDD = 3.3
+
+
+def write(path, time, columns):
+    table = np.column_stack([np.column_stack([time, c]) for c in columns])
+    np.savetxt(path, table, fmt="%.12e")
+
+
+def pulses(time, rises, falls, high):
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        level[(time >= rise) & (time < fall)] = high
+    return level
+
+
+def loop_waves(time, modulation=0.8, load=None, drop=None, ripple=0.0, done_at=26e-6):
+    rises, falls = pwm.edges(modulation, 10e3, time[-1])
+    rises, falls = np.array(rises), np.array(falls)
+    pwm_in = pulses(time, rises, falls, VDD)
+    keep = np.ones(rises.size, bool)
+    if drop is not None:
+        keep[drop] = False
+    out = pulses(time, rises[keep] + 50e-9, falls[keep] + 50e-9, PVDD)
+    mid = np.full_like(time, PVDD / 2)
+    recv = mid + (load if load is not None else 0.0)
+    pvdd = PVDD + ripple * np.sin(2 * math.pi * 20e3 * time)
+    done = np.where(time > done_at, VDD, 0.0)
+    ivdd = np.full_like(time, -0.5e-3)
+    level = np.full_like(time, 0.85)
+    return [pwm_in, out, recv, mid, pvdd, done, ivdd, level, level]
+
+
+@pytest.fixture
+def grid():
+    return np.arange(0, 166e-6, 5e-9)
+
+
+def test_loop_counts_and_gain(tmp_path, grid):
+    expected = 0.8 * PVDD / 2 * load_divider(10e3)
+    load = expected * 10 ** (0.2 / 20) * np.sin(2 * math.pi * 10e3 * grid)
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load))
+    figures = post.loop(tmp_path, VDD)
+    assert figures["skipped_pulses"] == 0
+    assert figures["gain_err_db"] == pytest.approx(0.2, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_loop_sees_a_dropped_pulse(tmp_path, grid):
+    load = 0.7 * np.sin(2 * math.pi * 10e3 * grid)
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load, drop=60))
+    assert post.loop(tmp_path, VDD)["skipped_pulses"] == 1
+
+
+def test_loop_fails_without_calibration(tmp_path, grid):
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=0.7 * np.sin(grid), done_at=1.0))
+    with pytest.raises(MeasureError, match="calibration"):
+        post.loop(tmp_path, VDD)
+
+
+def test_loop_fails_on_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        post.loop(tmp_path, VDD)
+
+
+def test_ripple_rejection(tmp_path, grid):
+    load = 0.002 * np.sin(2 * math.pi * 20e3 * grid + 1.0)
+    write(tmp_path / "ripple.txt", grid, loop_waves(grid, modulation=0.0, load=load, ripple=0.1))
+    assert post.ripple(tmp_path, VDD)["psrr_db"] == pytest.approx(33.979, abs=0.02)
+
+
+def test_offset_sign(tmp_path, grid):
+    carrier = 0.05 * np.sign(np.sin(2 * math.pi * 768e3 * grid))
+    write(tmp_path / "offset.txt", grid, loop_waves(grid, modulation=0.0, load=-0.007 + carrier))
+    assert post.offset(tmp_path, VDD)["offset_mv"] == pytest.approx(-7.0, abs=0.1)
+
+
+# CALIBRATION
+
+def cal_waves(time, tau1, tau2, tau3, tau_middle, code=0b10110, delta=0.04):
+    period = 1 / 768e3
+    drive = np.zeros_like(time)
+    v1 = np.zeros_like(time)
+    for k in range(5):
+        rise = 5.2e-6 + 3 * k * period
+        on = (time >= rise) & (time < rise + period)
+        drive[on] = VDD
+        v1[on] = 2 * 0.6 * (time[on] - rise) / tau_middle
+        hold = (time >= rise + period) & (time < rise + 2 * period)
+        v1[hold] = 2 * 0.6 * period / tau_middle
+
+    up = (time >= 32e-6) & (time < 36e-6)
+    down = (time >= 36e-6) & (time < 40e-6)
+    error = np.where(up, delta, np.where(down, -delta, 0.0))
+    s = time - 32e-6
+    v1 = np.where(up, delta * s / tau1, v1)
+    v2 = np.where(up, delta * s ** 2 / (2 * tau1 * tau2), 0.0)
+    v3 = np.where(up, delta * (1 - np.exp(-s / tau3)), 0.0)
+
+    half = np.full_like(time, PVDD / 2)
+    bits = [np.full_like(time, VDD * ((code >> k) & 1)) for k in (4, 3, 2, 1, 0)]
+    level = np.full_like(time, 0.82)
+    done = np.where(time > 26e-6, VDD, 0.0)
+    return [half, half, half + error, half, np.full_like(time, 0.6), done, drive,
+            v1 / 2, -v1 / 2, v2 / 2, -v2 / 2, v3 / 2, -v3 / 2, level, level, *bits]
+
+
+@pytest.fixture
+def cal_grid():
+    return np.arange(0, 52e-6, 2e-9)
+
+
+def test_cal_time_constants(tmp_path, cal_grid):
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, 3.25e-6, 3.10e-6, 3.20e-6, 3.0e-6))
+    figures = post.cal(tmp_path, VDD)
+    assert figures["code"] == 0b10110
+    assert figures["tau1_us"] == pytest.approx(3.25, rel=2e-3)
+    assert figures["tau2_us"] == pytest.approx(3.10, rel=5e-3)
+    assert figures["tau3_us"] == pytest.approx(3.20, rel=2e-3)
+    assert figures["k2"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["tau_err_pct"] == pytest.approx(100 * (3.10e-6 / TAU_TARGET - 1), abs=0.2)
+    assert figures["tau_uncal_err_pct"] == pytest.approx(100 * (3.0e-6 / TAU_TARGET - 1), abs=0.2)
+
+
+def test_cal_worst_in_the_other_order(tmp_path, cal_grid):
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, 3.10e-6, 3.25e-6, 3.20e-6, 3.0e-6))
+    assert post.cal(tmp_path, VDD)["tau_err_pct"] == pytest.approx(100 * (3.10e-6 / TAU_TARGET - 1), abs=0.2)
+
+
+def test_cal_needs_five_ramps(tmp_path, cal_grid):
+    waves = cal_waves(cal_grid, 3.2e-6, 3.2e-6, 3.2e-6, 3.0e-6)
+    waves[6] = np.where(cal_grid < 10e-6, waves[6], 0.0)
+    write(tmp_path / "cal.txt", cal_grid, waves)
+    with pytest.raises(MeasureError, match="5 ramps"):
+        post.cal(tmp_path, VDD)
