@@ -7,8 +7,10 @@ Dogla start-up search and the three filter time constants
 * SUPPLIES
 Vvdd vdd_src 0 pwl(0 0 2u {vdd})
 Rvdd vdd_src vdd 1
+Cvdd vdd 0 100n
 Vpvdd pvdd_src 0 pwl(0 0 2u {pvdd})
 Rpvdd pvdd_src pvdd 50m
+Cpvdd pvdd 0 1u
 
 * SUMMING-NETWORK SOURCES
 * x, xb and out rest at pvdd/2, the mean they have at zero input. After the search
@@ -37,7 +39,7 @@ Ccal cal_done 0 10f
 .save v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n)
 + v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
-.tran 5n 52u
+.tran 20n 52u 0 100n
 
 .control
 run

@@ -9,8 +9,10 @@ Dogla output offset at zero input
 * SUPPLIES
 Vvdd vdd_src 0 pwl(0 0 2u {vdd})
 Rvdd vdd_src vdd 1
+Cvdd vdd 0 100n
 Vpvdd pvdd_src 0 pwl(0 0 2u {pvdd})
 Rpvdd pvdd_src pvdd 50m
+Cpvdd pvdd 0 1u
 Vmid mid_src 0 pwl(0 0 2u {pvdd/2})
 Rmid mid_src mid 0.1
 
@@ -33,7 +35,7 @@ Ccal cal_done 0 10f
 
 .save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
 + v(xdut.xfilter.spa) v(xdut.xfilter.sna)
-.tran 5n 93u
+.tran 20n 93u 0 100n
 
 .control
 run

@@ -9,9 +9,11 @@ Dogla ripple rejection, zero input, 100 mV at 20 kHz on the half-bridge rail
 * SUPPLIES
 Vvdd vdd_src 0 pwl(0 0 2u {vdd})
 Rvdd vdd_src vdd 1
+Cvdd vdd 0 100n
 Vpvdd pvdd_dc 0 pwl(0 0 2u {pvdd})
 Vripple pvdd_src pvdd_dc sin(0 0.1 20k 30u)
 Rpvdd pvdd_src pvdd 50m
+Cpvdd pvdd 0 1u
 Vmid mid_src 0 pwl(0 0 2u {pvdd/2})
 Rmid mid_src mid 0.1
 
@@ -34,7 +36,7 @@ Ccal cal_done 0 10f
 
 .save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
 + v(xdut.xfilter.spa) v(xdut.xfilter.sna)
-.tran 5n 161u
+.tran 20n 161u 0 100n
 
 .control
 run

@@ -24,7 +24,9 @@ Xcmp v2p v2n v3p v3n q qb ib4 vdd vss cmp_ct
 Xlsen en en_hv runb vdd pvdd vss lvl_shift
 
 * CALIBRATION COMPARATOR
-Xinvclk clk_buf cmp_clk vdd vss sg13g2_inv_1
+* Its clock runs only outside the ramp and before the loop starts, so its sampling
+* capacitors never kick the integrator while it integrates.
+Xclkgate cmp_clk clk_buf drive en vdd vss sg13g2_nor3_1
 Xccmp v1p v1n tp tn cmp_clk cmp_q vdd vss cal_cmp
 
 * SEARCH LOGIC
@@ -49,6 +51,10 @@ Xbdrv drive ldrive vdd vss sg13g2_buf_1
 Xben en len vdd vss sg13g2_buf_1
 Xbdone cal_done ldone vdd vss sg13g2_buf_1
 
+* DECOUPLING
+XCdec1 vdd vss cap_cmim w=70u l=70u   ; 7.4 pF across vdd against the comparator edges
+XCdec2 vdd vss cap_cmim w=70u l=70u   ; second half of 15 pF
+
 * WIRE LOADS
 Cwv1p v1p vss 10f   ; estimated wire load
 Cwv1n v1n vss 10f   ; estimated wire load
@@ -57,5 +63,7 @@ Cwq q vss 5f        ; estimated wire load
 .ends loop_filter
 
 .model dogla_cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
-.model dogla_to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+* One threshold for both levels: a band between them reads as unknown, and the
+* fast edge of a kit buffer then clocks the logic twice.
+.model dogla_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model dogla_to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n

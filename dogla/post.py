@@ -88,6 +88,9 @@ def cal(folder, vdd):
     falls = measure.crossings(time, v["drive"], vdd / 2, rising=False)
     if rises.size != 5 or falls.size != 5:
         raise measure.MeasureError(f"expected 5 ramps, found {rises.size} rises and {falls.size} falls")
+    spacing = np.diff(rises) * 768e3
+    if np.any(np.abs(spacing - 3) > 0.05):
+        raise measure.MeasureError(f"ramps are {np.round(spacing, 2)} clock periods apart, not 3")
     levels = [np.interp(fall, time, (v["spa"] + v["sna"]) / 2) for fall in falls]
     ramp = np.interp(falls[0], time, v1) - np.interp(rises[0], time, v1)
     reference = measure.mean(time, v["vref"], rises[0], falls[0])

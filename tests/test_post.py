@@ -142,3 +142,16 @@ def test_cal_needs_five_ramps(tmp_path, cal_grid):
     write(tmp_path / "cal.txt", cal_grid, waves)
     with pytest.raises(MeasureError, match="5 ramps"):
         post.cal(tmp_path, VDD)
+
+
+def test_cal_rejects_ramps_at_the_wrong_spacing(tmp_path, cal_grid):
+    waves = cal_waves(cal_grid, 3.2e-6, 3.2e-6, 3.2e-6, 3.0e-6)
+    period = 1 / 768e3
+    shifted = np.zeros_like(cal_grid)
+    for k in range(5):
+        rise = 5.2e-6 + 2 * k * period
+        shifted[(cal_grid >= rise) & (cal_grid < rise + period / 2)] = VDD
+    waves[6] = shifted
+    write(tmp_path / "cal.txt", cal_grid, waves)
+    with pytest.raises(MeasureError, match="apart"):
+        post.cal(tmp_path, VDD)

@@ -1,0 +1,67 @@
+.subckt gate_drv in en gp gn pvdd vss
+
+* INPUT INVERTER
+XMIN inb in vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; small load on the level shifter
+XMIP inb in pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W for equal edges
+
+* PMOS SIDE REQUEST
+* gpx is low only with in and en high and the NMOS gate seen low
+XMPA gpx in pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up, one of three in parallel
+XMPB gpx en pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
+XMPC gpx nlow pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
+XMNA gpx in pstack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, so three times the inverter W
+XMNB pstack1 en pstack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
+XMNC pstack2 nlow vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
+
+* NMOS SIDE REQUEST
+* gny is low only with in low, en high and the PMOS gate seen high
+XMPD gny inb pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
+XMPE gny en pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
+XMPF gny phigh pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
+XMND gny inb nstack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
+XMNE nstack1 en nstack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
+XMNF nstack2 phigh vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
+
+* GATE SENSING
+* Each request waits for the other gate to pass mid-rail and then for an rppd
+* and MIM delay of about 3 ns, which varies less over the corners than a
+* chain of gates would.
+XMSN1 nsense gn vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; senses the 2400u gate with little load
+XMSP1 nsense gn pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
+XMBN1 nbuf nsense vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; 450 ohm, small against the 15 kohm delay resistor
+XMBP1 nbuf nsense pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 730 ohm, small against the delay resistor
+XRN1 nbuf nrc vss rppd w=0.5u l=29u ; 15 kohm, with XCN1 about 3 ns to mid-rail
+XCN1 nrc vss cap_cmim w=14u l=14u ; 294 fF
+XMDN1 nlow nrc vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; squares the RC edge
+XMDP1 nlow nrc pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
+
+XMSN2 psense gp vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; senses the 8800u gate with little load
+XMSP2 psense gp pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
+XMBN2 pbuf psense vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; 450 ohm, small against the 15 kohm delay resistor
+XMBP2 pbuf psense pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 730 ohm, small against the delay resistor
+XRP1 pbuf prc vss rppd w=0.5u l=29u ; 15 kohm, with XCP1 about 3 ns to mid-rail
+XCP1 prc vss cap_cmim w=14u l=14u ; 294 fF
+XMDN2 prcb prc vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; squares the RC edge
+XMDP2 prcb prc pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
+XMDN3 phigh prcb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; restores the polarity for the NAND
+XMDP3 phigh prcb pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
+
+* PMOS GATE CHAIN
+XMG1N gp1 gpx vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; taper about 4 per stage toward the 8800u gate
+XMG1P gp1 gpx pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 2.5 times the NMOS W
+XMG2N gp2 gp1 vss vss sg13_hv_nmos w=16u l=0.6u ng=2 ; taper 4
+XMG2P gp2 gp1 pvdd pvdd sg13_hv_pmos w=40u l=0.5u ng=4 ; taper 4
+XMG3N gp3 gp2 vss vss sg13_hv_nmos w=64u l=0.6u ng=8 ; taper 4
+XMG3P gp3 gp2 pvdd pvdd sg13_hv_pmos w=160u l=0.5u ng=16 ; taper 4
+XMG4N gp gp3 vss vss sg13_hv_nmos w=250u l=0.6u ng=26 ; pulls the bridge PMOS gate down in under 1 ns
+XMG4P gp gp3 pvdd pvdd sg13_hv_pmos w=600u l=0.5u ng=60 ; pulls the bridge PMOS gate up in about 1 ns
+
+* NMOS GATE CHAIN
+XMH1N gn1 gny vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; taper about 4 per stage toward the 2400u gate
+XMH1P gn1 gny pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 2.5 times the NMOS W
+XMH2N gn2 gn1 vss vss sg13_hv_nmos w=16u l=0.6u ng=2 ; taper 4
+XMH2P gn2 gn1 pvdd pvdd sg13_hv_pmos w=40u l=0.5u ng=4 ; taper 4
+XMH3N gn gn2 vss vss sg13_hv_nmos w=64u l=0.6u ng=8 ; pulls the bridge NMOS gate down in about 1 ns
+XMH3P gn gn2 pvdd pvdd sg13_hv_pmos w=160u l=0.5u ng=16 ; pulls the bridge NMOS gate up in about 1 ns
+
+.ends
