@@ -1,23 +1,28 @@
-calibration comparator decisions at +/-2 mV around the divider threshold
+calibration comparator decisions at +/-2 mV around the divider threshold and its trip point
 
 .param vcm = {0.55*vdd}
 .param period = {1/768k}
 .param tstart = 2u
-.param rsource = 1k
-.param rmid = 82k
-.param rlow = 18.5k
-.param threshold = {0.6*rmid/(rsource + rmid + rlow)}
+.param rsource = 10k
+.param rtop = 19.24k
+.param rmid = 259.35k
+.param rlow = 41.34k
+.param threshold = {0.6*rmid/(rtop + rmid + rlow)}
 
 * Difference ap - an for the decisions at rising edges 0 to 5; rows 0 and 3 are far
-* from the threshold and precede a close call of the opposite sign.
-.param d0 = -0.6
-.param d1 = {threshold + 2m}
-.param d2 = {threshold - 2m}
-.param d3 = 0.6
-.param d4 = {threshold - 2m}
-.param d5 = {threshold + 2m}
+* from the threshold and precede a close call of the opposite sign. With search = 1
+* every edge sees threshold + trial instead.
+.param search = 0
+.param trial = 0
+.param d0 = {search > 0.5 ? threshold + trial : -0.6}
+.param d1 = {search > 0.5 ? threshold + trial : threshold + 2m}
+.param d2 = {search > 0.5 ? threshold + trial : threshold - 2m}
+.param d3 = {search > 0.5 ? threshold + trial : 0.6}
+.param d4 = {search > 0.5 ? threshold + trial : threshold - 2m}
+.param d5 = {search > 0.5 ? threshold + trial : threshold + 2m}
 
-* A decision at 2 mV leaves under 1 mV on the latch inputs, which a loose reltol misjudges.
+* A 2 mV step leaves well under a millivolt at the preamp outputs before the gain,
+* which a loose reltol misjudges.
 .options reltol=1e-4
 
 * SUPPLY AND CLOCK
@@ -29,7 +34,7 @@ Rclock clksrc clk 1k
 
 * THRESHOLD DIVIDER
 Vref refsrc 0 0.6
-Rref refsrc tp {rsource}
+Rtop refsrc tp {rtop}
 Rmid tp tn {rmid}
 Rlow tn vss {rlow}
 
@@ -44,8 +49,8 @@ Vdiff diff 0 pwl(0 {d0}
 + {tc1 + 4*period} {d4} {tc1 + 4*period + 1n} {d5})
 Bap apsrc 0 v = {vcm} + 0.5*v(diff)
 Ban ansrc 0 v = {vcm} - 0.5*v(diff)
-Rap apsrc ap 1k
-Ran ansrc an 1k
+Rap apsrc ap {rsource}
+Ran ansrc an {rsource}
 
 XDUT ap an tp tn clk q vdd vss cal_cmp
 
@@ -56,6 +61,9 @@ XLOAD qload q vdd vss sg13g2_buf_1
 save v(q) v(vdd) i(Vsupply)
 tran 0.5n 9.9u
 
+* DECISIONS
+* q is read 600 ns after each rising edge, ahead of the 650 ns at which the loop
+* reads it, and again just before the next edge.
 meas tran vdd_level avg v(vdd) from=1.5u to=1.9u
 meas tran isupply avg i(Vsupply) from=1.9u to=9.7u
 let half = vdd_level / 2
@@ -65,7 +73,7 @@ compose expect values 0 1 0 1 0 1
 let errors = 0
 let edge = 0
 while edge < 6
-  let t_early = tstart + edge * period + 100n
+  let t_early = tstart + edge * period + 600n
   let t_late = tstart + (edge + 1) * period - 10n
   let q_early = -1
   let q_late = -1
@@ -87,10 +95,49 @@ while edge < 6
   end
   let edge = edge + 1
 end
-
 let idd_ua = -isupply * 1e6
+
 echo "errors = $&errors"
 echo "idd_ua = $&idd_ua"
+
+* TRIP POINT
+* Bisection on the input difference, one short run per step. Each run makes two
+* decisions at the trial value and reads the second. Every run opens a new plot, so
+* the search state is kept in variables. A failed read or a result at either end of
+* the range leaves offset_mv unprinted.
+let t_read = tstart + period + 600n
+let t_stop = t_read + 10n
+set half = "$&half"
+set t_read = "$&t_read"
+set t_stop = "$&t_stop"
+set low = -8m
+set high = 8m
+set valid = 1
+alterparam search = 1
+repeat 10
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam trial = $middle
+  reset
+  tran 0.5n $t_stop
+  let q_trial = -1
+  meas tran q_trial find v(q) at=$t_read
+  if q_trial < 0
+    set valid = 0
+  end
+  if q_trial gt $half
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+let offset_mv = ($low + $high) / 2 * 1e3
+if abs(offset_mv) > 7.9
+  set valid = 0
+end
+if $valid > 0
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 
 .end

@@ -50,7 +50,7 @@ def loop(folder, vdd):
 # RIPPLE
 
 def ripple(folder, vdd):
-    start, stop = 60e-6, 160e-6
+    start, stop = 36e-6, 136e-6
     time, v = measure.load_wrdata(folder / "ripple.txt", WAVE_NAMES)
     calibrated(time, v, vdd, start)
     rail = measure.hann_tone(time, v["pvdd"], 20e3, start, stop)
@@ -61,8 +61,8 @@ def ripple(folder, vdd):
 # OFFSET
 
 def offset(folder, vdd):
-    periods = 40
-    start = 40e-6
+    periods = 20
+    start = 36e-6
     stop = start + periods / 768e3
     time, v = measure.load_wrdata(folder / "offset.txt", WAVE_NAMES)
     calibrated(time, v, vdd, start)
