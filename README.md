@@ -14,7 +14,33 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run` of `.ci/run` on a clean clone, on the schematic (no layout is extracted yet). A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.03 dB | (-0.09 dB) | - |
+| no_skip | skipped pulses over 130 µs | 0 | 0 | 0 | - |
+| idd | VDD current over the window | 0.8 mA | 0.437 mA | (0.279 mA) | - |
+| | summing-node level over the window | 0.75 to 0.95 V | 0.80 to 0.90 V | 0.71 to 0.83 V | - |
+| psrr | 20 kHz ripple rejection, zero input | 26 dB | 36.7 dB | 28.6 dB | - |
+| tau | worst time-constant error after the search | ±4 % | - | -4.73 % | - |
+| tau_uncal | error at the middle code (first ramp) | reported | - | +26.5 % | - |
+| offset_mc | load offset, 8 mismatch samples | ±15 mV | | -5.8 to -18.6 mV (6 of 8) | |
+| ota1_gain | OTA1 open-loop gain | 60 dB | 86.3 dB | 88.3 dB | 80.3 dB |
+| ota1_pm, ota1_cm_pm | OTA1 differential and CM phase margin | 45° | 72.9°, 62.0° | 77.7°, 67.3° | 70.1°, 58.0° |
+| ota2_pm, ota2_cm_pm | OTA2 differential and CM phase margin | 45° | 72.2°, 63.0° | 78.3°, 68.5° | 67.7°, 58.9° |
+| ota3_pm, ota3_cm_pm | low-pass OTA differential and CM phase margin | 45° | 83.6°, 67.2° | 89.1°, 74.4° | 79.6°, 60.0° |
+| bias_startup | bias start-up on a 10 µs ramp | 10 µs | 0.83 µs | 0.08 µs | 1.39 µs |
+| noise | audio-band output noise, estimate from .noise | reported | 70.6 µV | 65.9 µV | 77.4 µV |
+| nopower_lv | lv switch nodes with pvdd up and vdd absent | 1.65 V | 10 mV | 8 mV | 13 mV |
+| nopower_load | load current with vdd absent | 1 mA | 10 µA | 9 µA | 12 µA |
+
+Figures in parentheses are printed by the loop bench at a corner where the specification sets no limit on them. The search finished 26.2 µs after power-up at tt and at ss_cold. The noise figure is the input-referred noise of the first summing network and integrator, with the second integrator as load, integrated from 20 Hz to 20 kHz and scaled by the coil and receiver divider. It is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Run times
+
+ngspice runs at reltol 1e-4 with gear integration, since looser settings stopped on "timestep too small" (`doc/notes/sim-timestep-reltol.md`). A whole-loop run is therefore slow. The loop bench at tt took 55 minutes of wall time and 50 CPU-minutes with `signoff sim`, while the machine was also running CI, far over the 9 CPU-minutes that the plan allows. A whole run of `.ci/run` on a clean clone took about 55 minutes of wall time on 8 cores, against the 30 minutes that the project aims at, and its `signoff run` spec check reported 3364 s.
+
 
 ## Use
 
