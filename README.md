@@ -12,6 +12,29 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
  out ─► 10 µH (Q 20 at 768 kHz) ─► 32 Ω ─► mid
 ```
 
+## Blocks
+
+| cell | ports | function |
+| --- | --- | --- |
+| bias | vdd vss ib1 ib2 ib3 ib4 | constant-gm reference on rppd with start-up, 5 µA out of each output |
+| ota_int | inp inn outp outn vcm ib vdd vss | two-stage Miller fully differential OTA with continuous-time CMFB, both integrators |
+| cap_trim | top bot b0 b1 b2 b3 b4 vdd vss | 7.5 pF fixed cap_cmim plus a binary bank of 170 fF units behind lv switches |
+| int1_core | sp sn outp outn vcm ib rst b0 b1 b2 b3 b4 vdd vss | ota_int, both cap_trim sides and the reset switches of the first integrator |
+| ota_lp | inp inn outp outn vcm ib vdd vss | fully differential OTA of the summing low-pass, two-stage (see below) |
+| cmp_ct | ap an bp bn q qb ib vdd vss | continuous-time comparator summing v2 and v3 on two matched pairs, with an output latch |
+| cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a latch |
+| sum_net | x xb mid out pvdd sp sn cal drive runb vref vdd vss | rppd summing network with T-switches, Rcm and its vdd/vss foot, and the Rcal branches |
+| lvl_shift | in out outb vdd pvdd vss | cross-coupled hv level shifter that defaults to out low while vdd is absent |
+| gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en |
+| hbridge | gp gn out pvdd vss | sg13_hv PMOS and NMOS power devices |
+| in_replica | in x xb pvdd vss | small hv inverters that make x and xb on the rail |
+
+`sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. The levels `integ1`, `integ2`, `lpf`, `loop_filter` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, and estimated wire loads.
+
+The specification asks for a single-stage summing and low-pass OTA. A single stage that drives R3f (318 kΩ) to the summing node reached only about 37 dB, which left K2 13 to 18 % short of 1 and broke the cancellation K1 = K2·p² (`doc/notes/ota_lp-loop-gain.md`). `ota_lp` is therefore a two-stage Miller OTA at about 77 µA, with a DC loop gain of 60 to 70 dB in its stage. This departure is listed in `signoff/pending` until the architecture is reviewed again.
+
+The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_cosim with Icarus. Kit buffers (sg13g2_buf_1, sg13g2_buf_2) stand between the bridges and every analog node, and the calibration comparator's clock is gated by a kit NOR3 so that it runs only outside the ramp and before the loop starts.
+
 ## Results
 
 All figures below come from one `signoff run` of `.ci/run` on a clean clone, on the schematic (no layout is extracted yet). A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
