@@ -93,3 +93,38 @@ Second review
      - serious
      - Not built yet. The model must put the rail's source resistance and decoupling in series with x and out, and the datasheet must state the highest rail impedance that meets -75 dBc.
      - listed in signoff/pending under the model
+
+Found while building
+--------------------
+
+These cases came up in simulation of the first transistor cut. Each has its note under ``doc/notes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A single-stage low-pass OTA that drives R3f to its summing node has about 37 dB of gain, so the stage's DC gain K2 fell 13 to 18 % short of 1 and the cancellation K1 = K2 p^2 no longer held.
+     - serious
+     - ota_lp is a two-stage Miller OTA with 60 to 70 dB of loop gain in its stage. This departs from the single-stage amplifier of the specification and needs the plan review again.
+     - ota3_ac bench (``loop_gain_db``, ``k2``); listed in signoff/pending
+   * - 2
+     - The analog-to-digital bridge reported an unknown level between two thresholds, and the fast edge of the kit's clock buffer clocked the logic twice per edge.
+     - serious
+     - One threshold at half of vdd.
+     - cal bench checks that the five ramps are three clock periods apart
+   * - 3
+     - The calibration comparator's offset over mismatch reaches several millivolts against 1.2 mV.
+     - serious
+     - Open. A low-offset version met the budget on its own bench but stalled the whole-loop transient.
+     - tau_mc row, listed in signoff/pending
+   * - 4
+     - In the kit, rppd and cap_cmim are both about 10 % larger at ss_cold, so the search ends at code 2 of 31 there instead of near 4.
+     - minor
+     - Open. The fixed part of cap_trim should shrink by about three LSBs.
+     - cal bench (``code``), tau row
