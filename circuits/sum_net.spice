@@ -25,7 +25,7 @@ XShn  fhn  runb vss vss sg13_hv_nmos w=1u l=0.6u   ; as above
 
 * T-SWITCH SERIES DEVICES
 * PMOS because the summing nodes sit at 0.75 to 0.95 V, where an lv NMOS has under 0.35 V of drive.
-XPxp  fxp  cal sp vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; about 400 ohm at ss_cold, 0.13 % of R
+XPxp  fxp  cal sp vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; about 0.5 kohm at tt, under 0.2 % of R
 XPxbp fxbp cal sp vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; same device in every path keeps the ratios
 XPmp  fmp  cal sp vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; as above
 XPon  fon  cal sn vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; as above
@@ -33,12 +33,12 @@ XPxbn fxbn cal sn vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; as above
 XPhn  fhn  cal sn vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; as above
 
 * COMMON-MODE RESISTORS
-* Rcm = R/2.82 puts the summing nodes at 0.17*pvdd. During calibration its foot
+* Rcm = R/2.82 puts the summing nodes at 0.26*pvdd. During calibration its foot
 * goes to vdd, which holds the nodes near their running level.
 XRcmp sp  cmfoot vss rppd w=2u l=873u   ; 112.8k
 XRcmn sn  cmfoot vss rppd w=2u l=873u   ; 112.8k
-XPcm  cmfoot calb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; under 200 ohm, carries both nodes' 15 uA
-XNcm  cmfoot calb vss vss sg13_lv_nmos w=2u l=0.13u ng=2   ; under 200 ohm
+XPcm  cmfoot calb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; wide, so its drop is small against Rcm, which both nodes share
+XNcm  cmfoot calb vss vss sg13_lv_nmos w=2u l=0.13u ng=2   ; wide, so its drop is small against Rcm
 XPcb  calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum inverter
 XNcb  calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
 

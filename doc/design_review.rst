@@ -18,7 +18,7 @@ Plan review
    * - 1
      - With x and out on opposite summing nodes, the common level of the nodes followed the audio and spanned 0.41 to 1.09 V at modulation 0.8 and ss_cold, outside the input range of any pair.
      - serious
-     - xb enters both nodes through R, so each node's sum of inputs is constant. Rcm (R/2.82) to vss scales the level to 0.17 of pvdd, 0.75 to 0.95 V.
+     - xb enters both nodes through R, so each node's sum of inputs is constant. Rcm (R/2.82) to vss scales the level to 0.26 of pvdd, 0.77 to 0.93 V.
      - loop bench (``sum_level_min_v``, ``sum_level_max_v``), rows main_tt and no_skip
    * - 2
      - The low-pass OTA shared the first integrator's virtual ground, so the error current split between them and K2 fell to 0.1 to 0.25.
