@@ -62,7 +62,7 @@ Figures in parentheses are printed by the loop bench at a corner where the speci
 
 ## Run times
 
-ngspice runs at reltol 1e-4 with gear integration, since looser settings stopped on "timestep too small" (`doc/notes/sim-timestep-reltol.md`). A whole-loop run is therefore slow. The loop bench at tt took 55 minutes of wall time and 50 CPU-minutes with `signoff sim`, while the machine was also running CI, far over the 9 CPU-minutes that the plan allows. A whole run of `.ci/run` on a clean clone took about 55 minutes of wall time on 8 cores, against the 30 minutes that the project aims at, and its `signoff run` spec check reported 3364 s.
+ngspice runs at reltol 1e-4 with gear integration, since looser settings stopped on "timestep too small" (`doc/notes/sim-timestep-reltol.md`). A whole-loop run is therefore slow. The loop bench at tt took 55 minutes of wall time and 50 CPU-minutes with `signoff sim`, while the machine was also running CI, far over the 9 CPU-minutes that the plan allows. The last run of `.ci/run` on a clean clone ended in SIGNOFF OPEN after 2750 s (46 minutes) of wall time on 8 cores, against the 30 minutes that the project aims at.
 
 
 ## Use
