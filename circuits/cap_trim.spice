@@ -1,7 +1,51 @@
 .subckt cap_trim top bot b0 b1 b2 b3 b4 vdd vss
 
 * FIXED PART
-XCF top bot cap_cmim w=70.6u l=70.6u ; 7.49 pF, the fixed 0.75 of the 10 pF nominal
+* Built from the bank's unit, so the fixed part and the bits share one array and track.
+XCF_0 top bot cap_cmim w=10.6u l=10.6u ; 44 units give 7.48 pF, the fixed 0.75 of the 10 pF nominal
+XCF_1 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_2 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_3 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_4 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_5 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_6 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_7 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_8 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_9 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_10 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_11 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_12 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_13 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_14 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_15 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_16 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_17 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_18 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_19 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_20 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_21 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_22 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_23 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_24 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_25 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_26 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_27 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_28 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_29 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_30 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_31 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_32 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_33 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_34 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_35 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_36 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_37 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_38 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_39 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_40 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_41 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_42 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_43 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
 
 * BIT 0
 XC0_0 top bank0 cap_cmim w=10.6u l=10.6u ; 170 fF unit, repeated so the bit ratios track

@@ -24,9 +24,9 @@ Xcmp v2p v2n v3p v3n q qb ib4 vdd vss cmp_ct
 Xlsen en en_hv runb vdd pvdd vss lvl_shift
 
 * CALIBRATION COMPARATOR
-* Its clock runs only outside the ramp and before the loop starts, so its sampling
-* capacitors never kick the integrator while it integrates.
-Xclkgate cmp_clk clk_buf drive en vdd vss sg13g2_nor3_1
+* Its clock runs only in the hold period of a trial. Clocked while integrator 1 is
+* shorted, its sampling network pushed the shorted outputs below vss at every decision.
+Xclkgate cmp_clk clk_buf drive en short1 vdd vss sg13g2_nor4_1
 Xccmp v1p v1n tp tn cmp_clk cmp_q vdd vss cal_cmp
 
 * SEARCH LOGIC
