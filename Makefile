@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIG = signoff/dogla.toml
 CORNER ?= tt
 
-.PHONY: build typ test unit signoff sim clean
+.PHONY: build typ test unit signoff sim clean crossings
 
-build: build/rtl/cal_sar.vvp build/stimuli/pwm_m08.inc
+build: build/rtl/cal_sar.vvp build/stimuli/pwm_m08.inc build/layout/int1_core.gds build/int1_core/int1_core.spice
 
 build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build/rtl
@@ -25,9 +25,35 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/dogla.toml
+	$(SIGNOFF) run signoff/int1_core.toml
+	$(PYTHON) -m dogla.runtimes build/signoff/dogla
 
 test: unit signoff
 
 clean:
 	rm -rf build
+
+# DRAWN FIRST-INTEGRATOR CORE
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+build/layout/int1_core.gds: layout/int1_core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd out=$@ -r layout/int1_core.py
+
+# signoff's analog kind wants every subcircuit of the cell in one schematic file
+build/int1_core/int1_core.spice: circuits/ota_int.spice circuits/cap_trim.spice circuits/int1_core.spice
+	mkdir -p build/int1_core
+	cat $^ > $@
+
+doc/int1_core.png: build/layout/int1_core.gds layout/int1_core_png.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/int1_core_png.py
+
+# CROSSINGS
+# The shortest bench of each block at the supply, temperature and passive crossings, outside CI.
+CROSSING_BENCHES = ota1_ac ota2_ac ota3_ac bias trim cmp calcmp driver replica cal
+CROSSING_CORNERS = ss_cold_hivdd,ff_hot_lowvdd,ss_cold_fastpassives,ff_hot_slowpassives
+
+crossings: build
+	$(SIGNOFF) sim crossings/dogla.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 2

@@ -35,6 +35,7 @@ let idd_ua = -isupply_final * 1e6
 echo "startup_us = $&startup_us"
 echo "ib_ua = $&ib_ua"
 echo "idd_ua = $&idd_ua"
+rusage everything
 .endc
 
 .end

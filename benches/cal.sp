@@ -1,4 +1,4 @@
-Dogla start-up search and the three filter time constants
+Dogla start-up search and the three filter time constants, after the search and at a fixed code
 .include "$ROOT/circuits/integ1.spice"
 .include "$ROOT/circuits/integ2.spice"
 .include "$ROOT/circuits/lpf.spice"
@@ -13,14 +13,14 @@ Rpvdd pvdd_src pvdd 50m
 Cpvdd pvdd 0 1u
 
 * SUMMING-NETWORK SOURCES
-* x, xb and out rest at pvdd/2, the mean they have at zero input. After the search
-* mid is stepped up and then down by 40 mV, a known differential error that drives
-* all three stages at once.
+* x, xb and out rest at pvdd/2, the mean they have at zero input. Once the search has
+* handed over, mid is stepped up and then down by 40 mV, a known differential error
+* that drives all three stages of both filters at once.
 Vhalf half_src 0 pwl(0 0 2u {pvdd/2})
 Rx half_src x 100
 Rxb half_src xb 100
 Rout half_src out 100
-Vmid mid_src half_src pwl(0 0 32u 0 32.01u 0.04 36u 0.04 36.01u -0.04 40u -0.04 40.01u 0)
+Vmid mid_src half_src pwl(0 0 27.5u 0 27.51u 0.04 31.5u 0.04 31.51u -0.04)
 Rmid mid_src mid 0.1
 
 * INPUTS
@@ -31,18 +31,44 @@ Rrst rst_src rst_n 1k
 Vref vref_src 0 pwl(0 0 2u 0.6)
 Rref vref_src vref 1k
 
+* FILTER UNDER TEST, WITH THE SEARCH
 Xdut x xb mid out clk rst_n vref q en_hv cal_done vdd pvdd 0 loop_filter
 Xload q drv drvb vdd pvdd 0 lvl_shift
 Cen en_hv 0 20f
 Ccal cal_done 0 10f
 
+* SECOND FILTER AT THE MIDDLE CODE
+* The same stages with the code held at 10000 and the loop enabled, released from reset
+* together with the first. Its sum_net A takes mid through 10 ohm, so that the drop gives
+* the current of the one input resistor and with it the T-switch resistance.
+Vfrst frst_src 0 pwl(0 {vdd} 26.2u {vdd} 26.201u 0)
+Rfrst frst_src frst 1k
+Rfmid mid fmid 10
+Xfbias vdd 0 fib1 fib2 fib3 fib4 bias
+XfRvt vdd fvcm 0 rppd w=2u l=2000u
+XfRvb fvcm 0 0 rppd w=2u l=2444u
+XfCvcm fvcm 0 cap_cmim w=30u l=30u
+Xfsuma x xb fmid out pvdd fspa fsna 0 0 0 vref vdd 0 sum_net
+Xfsumb x xb mid out pvdd fspb fsnb 0 0 0 0 vdd 0 sum_net
+Xfint1 fspa fsna fv1p fv1n fvcm fib1 frst 0 0 0 0 vdd vdd 0 integ1
+Xfint2 fv1p fv1n fv2p fv2n fvcm fib2 frst 0 0 0 0 vdd vdd 0 integ2
+Xflpf fspb fsnb fv3p fv3n fvcm fib3 frst 0 0 0 0 vdd vdd 0 lpf
+* No comparators load the second filter. Their input capacitance does not move a time
+* constant, and leaving them out keeps its outputs quiet.
+Cfw1p fv1p 0 10f   ; estimated wire load, as in loop_filter
+Cfw1n fv1n 0 10f
+
 .save v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n)
 + v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
-.tran 20n 52u 0 100n
++ v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa)
++ v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n)
+.tran 20n 35.5u 0 100n
 
 .control
 run
-wrdata cal.txt v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
+rusage everything
+rusage totiter
+wrdata cal.txt v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0) v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa) v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n)
 .endc
 .end

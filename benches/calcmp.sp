@@ -1,7 +1,8 @@
-calibration comparator decisions at +/-2 mV around the divider threshold and its trip point
+calibration comparator decisions at +/-2 mV around the divider threshold, with equal inputs, and its trip point
 
 .param vcm = {0.55*vdd}
 .param period = {1/768k}
+.param trial = {3*period}
 .param tstart = 2u
 .param rsource = 10k
 .param rtop = 19.24k
@@ -9,19 +10,20 @@ calibration comparator decisions at +/-2 mV around the divider threshold and its
 .param rlow = 41.34k
 .param threshold = {0.6*rmid/(rtop + rmid + rlow)}
 
-* Difference ap - an for the decisions at rising edges 0 to 5; rows 0 and 3 are far
-* from the threshold and precede a close call of the opposite sign. With search = 1
-* every edge sees threshold + trial instead.
+* Difference ap - an for decisions 0 to 6. Rows 0 and 3 are far from the threshold and
+* precede a close call of the opposite sign, and row 6 has ap equal to an, as the inputs
+* are while integrator 1 is shorted. With search = 1 every decision sees threshold + step.
 .param search = 0
-.param trial = 0
-.param d0 = {search > 0.5 ? threshold + trial : -0.6}
-.param d1 = {search > 0.5 ? threshold + trial : threshold + 2m}
-.param d2 = {search > 0.5 ? threshold + trial : threshold - 2m}
-.param d3 = {search > 0.5 ? threshold + trial : 0.6}
-.param d4 = {search > 0.5 ? threshold + trial : threshold - 2m}
-.param d5 = {search > 0.5 ? threshold + trial : threshold + 2m}
+.param step = 0
+.param d0 = {search > 0.5 ? threshold + step : -0.6}
+.param d1 = {search > 0.5 ? threshold + step : threshold + 2m}
+.param d2 = {search > 0.5 ? threshold + step : threshold - 2m}
+.param d3 = {search > 0.5 ? threshold + step : 0.6}
+.param d4 = {search > 0.5 ? threshold + step : threshold - 2m}
+.param d5 = {search > 0.5 ? threshold + step : threshold + 2m}
+.param d6 = {search > 0.5 ? threshold + step : 0}
 
-* A 2 mV step leaves well under a millivolt at the preamp outputs before the gain,
+* A 2 mV step leaves well under a millivolt on the latch inputs before it regenerates,
 * which a loose reltol misjudges.
 .options reltol=1e-4
 
@@ -29,7 +31,9 @@ calibration comparator decisions at +/-2 mV around the divider threshold and its
 Vsupply supply 0 pwl(0 0 1u {vdd})
 Rsupply supply vdd 1
 Vgnd vss 0 0
-Vclock clksrc 0 pulse(0 {vdd} {tstart} 1n 1n {period/2 - 1n} {period})
+* High for half a period in three, as the gated clock is in the second half of the hold
+* period of each trial.
+Vclock clksrc 0 pulse(0 {vdd} {tstart} 1n 1n {period/2 - 1n} {trial})
 Rclock clksrc clk 1k
 
 * THRESHOLD DIVIDER
@@ -43,10 +47,11 @@ Rlow tn vss {rlow}
 .param tc1 = {tstart + period/2 + 100n}
 Vdiff diff 0 pwl(0 {d0}
 + {tc1} {d0} {tc1 + 1n} {d1}
-+ {tc1 + period} {d1} {tc1 + period + 1n} {d2}
-+ {tc1 + 2*period} {d2} {tc1 + 2*period + 1n} {d3}
-+ {tc1 + 3*period} {d3} {tc1 + 3*period + 1n} {d4}
-+ {tc1 + 4*period} {d4} {tc1 + 4*period + 1n} {d5})
++ {tc1 + trial} {d1} {tc1 + trial + 1n} {d2}
++ {tc1 + 2*trial} {d2} {tc1 + 2*trial + 1n} {d3}
++ {tc1 + 3*trial} {d3} {tc1 + 3*trial + 1n} {d4}
++ {tc1 + 4*trial} {d4} {tc1 + 4*trial + 1n} {d5}
++ {tc1 + 5*trial} {d5} {tc1 + 5*trial + 1n} {d6})
 Bap apsrc 0 v = {vcm} + 0.5*v(diff)
 Ban ansrc 0 v = {vcm} - 0.5*v(diff)
 Rap apsrc ap {rsource}
@@ -59,22 +64,24 @@ XLOAD qload q vdd vss sg13g2_buf_1
 
 .control
 save v(q) v(vdd) i(Vsupply)
-tran 0.5n 9.9u
+tran 0.5n 29u
 
 * DECISIONS
-* q is read 600 ns after each rising edge, ahead of the 650 ns at which the loop
-* reads it, and again just before the next edge.
+* q is read 300 ns after each rising edge, and again just before the falling edge, where
+* the logic reads it at the end of the hold period. The latch is cleared once the clock
+* has been low for the firing delay.
 meas tran vdd_level avg v(vdd) from=1.5u to=1.9u
-meas tran isupply avg i(Vsupply) from=1.9u to=9.7u
+meas tran isupply avg i(Vsupply) from=1.9u to=28.9u
 let half = vdd_level / 2
 let tstart = 2u
 let period = 1 / 768k
-compose expect values 0 1 0 1 0 1
+let trial = 3 * period
+compose expect values 0 1 0 1 0 1 0
 let errors = 0
 let edge = 0
-while edge < 6
-  let t_early = tstart + edge * period + 600n
-  let t_late = tstart + (edge + 1) * period - 10n
+while edge < 7
+  let t_early = tstart + edge * trial + 300n
+  let t_late = tstart + edge * trial + period / 2 - 10n
   let q_early = -1
   let q_late = -1
   meas tran q_early find v(q) at=$&t_early
@@ -102,10 +109,10 @@ echo "idd_ua = $&idd_ua"
 
 * TRIP POINT
 * Bisection on the input difference, one short run per step. Each run makes two
-* decisions at the trial value and reads the second. Every run opens a new plot, so
+* decisions at the step value and reads the second. Every run opens a new plot, so
 * the search state is kept in variables. A failed read or a result at either end of
 * the range leaves offset_mv unprinted.
-let t_read = tstart + period + 600n
+let t_read = tstart + trial + 300n
 let t_stop = t_read + 10n
 set half = "$&half"
 set t_read = "$&t_read"
@@ -117,7 +124,7 @@ alterparam search = 1
 repeat 10
   let middle = ($low + $high) / 2
   set middle = "$&middle"
-  alterparam trial = $middle
+  alterparam step = $middle
   reset
   tran 0.5n $t_stop
   let q_trial = -1
@@ -138,6 +145,7 @@ end
 if $valid > 0
   echo "offset_mv = $&offset_mv"
 end
+rusage everything
 .endc
 
 .end

@@ -26,7 +26,7 @@ Vbn bnsrc 0 {vcm}
 Rbp bpsrc bp 1k
 Rbn bnsrc bn 1k
 
-XDUT ap an bp bn q qb ib vdd vss cmp_ct
+XDUT ap an bp bn 0 q qb ib vdd vss cmp_ct
 
 * LEVEL SHIFTER INPUTS
 Cq q vss 10f
@@ -50,6 +50,7 @@ let idd_ua = -isupply * 1e6
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "idd_ua = $&idd_ua"
+rusage everything
 .endc
 
 .end

@@ -177,5 +177,6 @@ reset
 tran 10n 8u
 let x = vecmax(abs(i(vsense)))*1e3
 echo "off_current_ma = $&x"
+rusage everything
 .endc
 .end

@@ -8,11 +8,14 @@ Dogla whole loop at modulation 0.8 and 10 kHz
 
 .param ripple=0
 .include "$ROOT/benches/whole_loop.inc"
+.save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
++ v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 
 .tran 20n 166u 0 100n
 
 .control
 run
+rusage everything
 wrdata loop.txt v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd) v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 .endc
 .end

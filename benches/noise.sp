@@ -40,5 +40,6 @@ noise v(v1p,v1n) vx dec 20 20 20k
 setplot noise2
 let out_uv = inoise_total * 1e6 * 0.929733
 echo "out_uv = $&out_uv"
+rusage everything
 .endc
 .end

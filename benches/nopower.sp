@@ -85,5 +85,6 @@ if 1e3 * abs(load_min) > load_peak_ma
 end
 echo "lv_peak_v = $&lv_peak_v"
 echo "load_peak_ma = $&load_peak_ma"
+rusage everything
 .endc
 .end

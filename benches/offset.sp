@@ -8,11 +8,14 @@ Dogla output offset at zero input
 
 .param ripple=0
 .include "$ROOT/benches/whole_loop.inc"
+.save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
++ v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 
-.tran 20n 63u 0 100n
+.tran 20n 50u 0 100n
 
 .control
 run
+rusage everything
 wrdata offset.txt v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd) v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 .endc
 .end

@@ -1,4 +1,4 @@
-ota_int of the first integrator: open-loop gain, differential and common-mode loop phase margin
+ota_int inside int1_core: open-loop gain, input offset, differential and common-mode loop phase margin
 
 .param run=0
 
@@ -17,7 +17,11 @@ Iib1 vdd ib1 5u
 Iib2 vdd ib2 5u
 Iib3 vdd ib3 5u
 
-* LOOP UNDER TEST (int1_core rebuilt from its leaf cells, injection at the OTA gates)
+* LOOP UNDER TEST
+* The core is one cell, so the loop cannot be cut at the OTA gates. Differential current
+* is injected once at the inputs and once at the outputs, which gives the two-port of
+* the core with its loads. The return ratio of the amplifier follows from it, taking the
+* reverse transfer as passive (the feedback capacitors), so their forward part is removed.
 XRA1 high sp1 0 rppd w=2u l=2461u
 XRA2 0 sp1 0 rppd w=2u l=2461u
 XRA3 mid sp1 0 rppd w=2u l=2461u
@@ -26,28 +30,20 @@ XRB1 mid sn1 0 rppd w=2u l=2461u
 XRB2 0 sn1 0 rppd w=2u l=2461u
 XRB3 high sn1 0 rppd w=2u l=2461u
 XRB4 sn1 0 0 rppd w=2u l=874u
-Vinjp gp1 sp1 dc 0 ac {1-run}
-Vinjn gn1 sn1 dc 0 ac {1-run} 180
-Iinjp 0 sp1 dc 0 ac {run}
-Iinjn 0 sn1 dc 0 ac {run} 180
-XOTA1 gp1 gn1 outp1 outn1 vcm1 ib1 vdd 0 ota_int
-XCAPN1 outn1 sp1 0 0 0 0 vdd vdd 0 cap_trim
-XCAPP1 outp1 sn1 0 0 0 0 vdd vdd 0 cap_trim
-XRIN1 rstn1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
-XRIP1 rstn1 0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XRNN1 outn1 0 sp1 0 sg13_lv_nmos w=2u l=0.2u ng=1
-XRPN1 outn1 rstn1 sp1 vdd sg13_lv_pmos w=4u l=0.2u ng=1
-XRNP1 outp1 0 sn1 0 sg13_lv_nmos w=2u l=0.2u ng=1
-XRPP1 outp1 rstn1 sn1 vdd sg13_lv_pmos w=4u l=0.2u ng=1
-Cwp1 outp1 0 5f
-Cwn1 outn1 0 5f
+Iinjp 0 sp1 dc 0 ac {1-run}
+Iinjn 0 sn1 dc 0 ac {1-run} 180
+Ioutp 0 outp1 dc 0 ac {run}
+Ioutn 0 outn1 dc 0 ac {run} 180
+XCORE1 sp1 sn1 outp1 outn1 vcm1 ib1 0 0 0 0 0 vdd vdd 0 int1_core
 XRLP1 outp1 virtual 0 rppd w=2u l=2461u
 XRLN1 outn1 virtual 0 rppd w=2u l=2461u
 CLP1 outp1 0 20f
 CLN1 outn1 0 20f
 
-* OTA ALONE FOR THE GAIN
-* The inductive break feeds back only the differential output, so the input common mode stays at the summing-node level.
+* CORE FOR THE GAIN AND THE OFFSET
+* The inductive break feeds back only the differential output, so the input common mode
+* stays at the summing-node level. The input then carries the offset, and the output
+* only the offset over the gain.
 XRC1 high sp2 0 rppd w=2u l=2461u
 XRC2 0 sp2 0 rppd w=2u l=2461u
 XRC3 mid sp2 0 rppd w=2u l=2461u
@@ -64,13 +60,13 @@ Bshiftp shiftp 0 v=v(level)-(v(outp2)-v(outn2))/2
 Bshiftn shiftn 0 v=v(level)+(v(outp2)-v(outn2))/2
 Lbreakp shiftp sp2 1e10
 Lbreakn shiftn sn2 1e10
-Vdrivep sp2 gp2 dc 0 ac 0.5
-Vdriven sn2 gn2 dc 0 ac 0.5 180
-XOTA2 gp2 gn2 outp2 outn2 vcm2 ib2 vdd 0 ota_int
+Idrivep 0 sp2 dc 0 ac 1n
+Idriven 0 sn2 dc 0 ac 1n 180
+XCORE2 sp2 sn2 outp2 outn2 vcm2 ib2 0 0 0 0 0 vdd vdd 0 int1_core
 XRLP2 outp2 virtual 0 rppd w=2u l=2461u
 XRLN2 outn2 virtual 0 rppd w=2u l=2461u
-CLP2 outp2 0 25f
-CLN2 outn2 0 25f
+CLP2 outp2 0 20f
+CLN2 outn2 0 20f
 
 * COMMON-MODE LOOP (integ1 itself, vcm stepped by the AC source)
 XRF1 high sp3 0 rppd w=2u l=2461u
@@ -90,18 +86,22 @@ CLN3 outn3 0 20f
 .include "$ROOT/circuits/integ1.spice"
 
 .control
-* DIFFERENTIAL LOOP, TIAN DOUBLE INJECTION
+* OFFSET
+op
+let offset_mv = 1000*(v(sp2) - v(sn2))
+echo "offset_mv = $&offset_mv"
+
+* DIFFERENTIAL LOOP FROM TWO INJECTIONS
 ac dec 40 1 1g
-let vg = v(gp1) - v(gn1)
-let vf = v(sp1) - v(sn1)
+let ina = v(sp1) - v(sn1)
+let outa = v(outp1) - v(outn1)
+let gain = (v(outp2) - v(outn2))/(v(sp2) - v(sn2))
 alterparam run=1
 reset
 ac dec 40 1 1g
-let ig = -(i(vinjp) - i(vinjn))
-let if = 2 - ig
-let tv = -ac1.vf/ac1.vg
-let ti = if/ig
-let loop = (tv*ti - 1)/(tv + ti + 2)
+let inb = v(sp1) - v(sn1)
+let outb = v(outp1) - v(outn1)
+let loop = inb*(inb - ac1.outa)/(ac1.ina*outb - inb*inb)
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
 
@@ -127,8 +127,7 @@ let pm_deg = margin
 let pm_found = found
 
 * OPEN-LOOP GAIN
-let gain = (v(outp2) - v(outn2))/(v(gp2) - v(gn2))
-let gaindb = db(gain)
+let gaindb = db(ac1.gain)
 * Point 40 of the sweep is exactly 10 Hz, where the break is open and the gain is flat.
 let gain_db = gaindb[40]
 
@@ -172,5 +171,6 @@ end
 if cm_found = 1
   echo "cm_pm_deg = $&cm_pm_deg"
 end
+rusage everything
 .endc
 .end

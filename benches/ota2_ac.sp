@@ -118,5 +118,6 @@ end
 if cm_found = 1
   echo "cm_pm_deg = $&cm_pm_deg"
 end
+rusage everything
 .endc
 .end

@@ -75,5 +75,6 @@ let rpxb = (vpl - xbh)/ixbh
 let rnxb = -xbl/ixbl
 let result = max(max(rpx, rnx), max(rpxb, rnxb))
 echo "ron_ohm = $&result"
+rusage everything
 .endc
 .end

@@ -8,11 +8,14 @@ Dogla ripple rejection, zero input, 100 mV at 20 kHz on the half-bridge rail
 
 .param ripple=0.1
 .include "$ROOT/benches/whole_loop.inc"
+.save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
++ v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 
 .tran 20n 137u 0 100n
 
 .control
 run
+rusage everything
 wrdata ripple.txt v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd) v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 .endc
 .end

@@ -31,5 +31,6 @@ echo "c0_pf = $&c0_pf"
 echo "c16_pf = $&c16_pf"
 echo "c31_pf = $&c31_pf"
 echo "lsb_ff = $&lsb_ff"
+rusage everything
 .endc
 .end

@@ -26,6 +26,3 @@ Rrecv recv mid 32
 
 Xdut pwm_in clk rst_n vref mid out cal_done vdd pvdd 0 dogla
 Ccal cal_done 0 10f
-
-.save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
-+ v(xdut.xfilter.spa) v(xdut.xfilter.sna)

@@ -9,8 +9,8 @@ XMK3N clk_pb clk_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives eight switch 
 XMK3P clk_pb clk_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the nmos
 
 * FIRING DELAY
-* The latch fires about 35 ns after the rising edge at tt, so the sampling capacitors settle
-* onto tp and tn through the divider impedance first.
+* The latch fires about 35 ns after the swap, once the sampling capacitors have settled
+* onto tp and tn through the divider impedance.
 XRD clk_p delay_rc vss rppd w=0.5u l=190u ; about 100 kohm, precision not needed
 XCD delay_rc vss cap_cmim w=18u l=18u ; about 490 fF, tau near 50 ns with XRD
 XMD1N delay_n delay_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
@@ -95,14 +95,20 @@ XMBBN set_b out_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched to MBAN
 XMBBP set_b out_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; matched to MBAP
 
 * SR LATCH
+* A third input on the hold_n gate clears the latch while the delayed clock is low, so it
+* starts from q low at power-up and before every decision instead of from its metastable
+* point. The clear comes back only after the firing delay once the clock falls, which
+* keeps q steady across the clock edge at which the logic reads it.
 XMS1A hold_p set_b nand_n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pull-down of the nand, doubled width
 XMS1B nand_n1 hold_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pull-down, doubled width
 XMS1C hold_p set_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parallel pull-up of the nand
 XMS1D hold_p hold_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parallel pull-up
-XMS2A hold_n set_a nand_n2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pull-down of the nand, doubled width
-XMS2B nand_n2 hold_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pull-down, doubled width
+XMS2A hold_n set_a nand_n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; series pull-down of the three-input nand, tripled width
+XMS2B nand_n2 hold_p nand_n3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; series pull-down, tripled width
+XMS2E nand_n3 delay_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; clear input, tripled width
 XMS2C hold_n set_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parallel pull-up of the nand
 XMS2D hold_n hold_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parallel pull-up
+XMS2F hold_n delay_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; clear pull-up, holds hold_n high while delay_p is low
 
 * OUTPUT
 XMQN q hold_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives one buf_1 input

@@ -1,4 +1,4 @@
-.subckt cmp_ct ap an bp bn q qb ib vdd vss
+.subckt cmp_ct ap an bp bn rst q qb ib vdd vss
 
 * BIAS AND TAILS
 XMB ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 ; unit diode for the 5 uA from the bias cell
@@ -48,6 +48,17 @@ XMI1N xp sn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small first inverter keep
 XMI1P xp sn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos for a mid-rail trip point
 XMI2N xn sp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as MI1N
 XMI2P xn sp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same as MI1P
+
+* HOLD WHILE NOT RUNNING
+* The integrators are shorted in reset and calibration, so both pairs see no input. Left free, the
+* third stage then rests at the inverter trip points and the output latch dithers for the whole search,
+* which stopped the transient at ss_cold. rst forces q low until the loop runs.
+XMHN sp rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; overpowers the 4u/0.5u pmos of the third stage by about 5 to 1
+XMHI rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum inverter, rst is static
+XMHJ rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; minimum inverter
+XMHP sn rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; overpowers the 2u/2u nmos of the third stage
+XMHD sn vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; always off, gives sn the drain load of XMHN
+XMHE sp vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; always off, gives sp the drain load of XMHP
 
 * OUTPUT LATCH
 XML1N xn xp vss vss sg13_lv_nmos w=0.2u l=0.5u ng=1 ; weak keeper, loses to the inverters on every edge

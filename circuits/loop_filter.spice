@@ -17,15 +17,17 @@ Xsumb x xb mid out pvdd spb snb cal vss runb vss vdd vss sum_net
 Xint1 spa sna v1p v1n vcm ib1 short1 c0 c1 c2 c3 c4 vdd vss integ1
 Xint2 v1p v1n v2p v2n vcm ib2 short23 c0 c1 c2 c3 c4 vdd vss integ2
 Xlpf spb snb v3p v3n vcm ib3 short23 c0 c1 c2 c3 c4 vdd vss lpf
-Xcmp v2p v2n v3p v3n q qb ib4 vdd vss cmp_ct
+Xcmp v2p v2n v3p v3n short23 q qb ib4 vdd vss cmp_ct
 
 * ENABLE SHIFTER
 * Its complement output holds the summing-network shunts on while vdd is absent.
 Xlsen en en_hv runb vdd pvdd vss lvl_shift
 
 * CALIBRATION COMPARATOR
-* Its clock runs only in the hold period of a trial. Clocked while integrator 1 is
-* shorted, its sampling network pushed the shorted outputs below vss at every decision.
+* Its clock runs only in the second half of the hold period of a trial. Clocked while
+* integrator 1 is shorted, its sampling network pushed the shorted outputs below vss
+* at every decision. The swap waits for the falling clk edge, because OTA1 still lags
+* the ramp by 14 to 19 mV when drive falls.
 Xclkgate cmp_clk clk_buf drive en short1 vdd vss sg13g2_nor4_1
 Xccmp v1p v1n tp tn cmp_clk cmp_q vdd vss cal_cmp
 

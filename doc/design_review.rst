@@ -34,17 +34,17 @@ Plan review
      - The enable reached a pvdd-only cell at 1.08 V, and with pvdd up and vdd absent the level shifters were undefined.
      - serious
      - ``en`` has its own level shifter, which defaults to off on the pvdd side while vdd is absent.
-     - nopower bench (``load_peak_ma``, own row nopower_load); loop bench at every corner
+     - nopower bench (own row nopower_load) and vddfirst bench (own row vddfirst_load); loop bench at every corner
    * - 5
      - hv gates swing 3.6 V, above the 3.3 V of the kit's process specification, and the off device sees about 4.3 V gate to drain in the dead time.
      - serious
      - Kept, because the kit's IO library runs its thick-oxide devices on a 3.6 V rail. hv devices use L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and the dead time stays within 3 to 8 ns.
-     - driver bench (dead time); the device-voltage bench at ff_hot is not built yet and is listed in signoff/pending
+     - driver bench (dead time); stress bench at ff_hot (``hv_vgs_peak_v``, ``hv_vgd_peak_v``, ``hv_vds_peak_v``, reported rows)
    * - 6
      - Open lv series switches in the summing network saw up to 3.6 V from x.
      - serious
      - T-switches. The far side of each input resistor is shunted to vss by an hv NMOS while the loop is not running.
-     - nopower bench (``lv_peak_v``, own row nopower_lv) for vdd absent; calibration and reset are in the device-voltage bench, not built yet
+     - nopower bench (own row nopower_lv) for vdd absent; stress bench over power-up, reset, calibration and running (own row stress_lv); vddfirst bench (own row vddfirst_lv)
    * - 7
      - The search truncated, so its error was one-sided, and the LSB at ss_cold is 2.04 %, which stacked up to 4.74 % against the 4 % row.
      - serious
@@ -111,8 +111,8 @@ These cases came up in simulation of the first transistor cut. Each has its note
    * - 1
      - A single-stage low-pass OTA that drives R3f to its summing node has about 37 dB of gain, so the stage's DC gain K2 fell 13 to 18 % short of 1 and the cancellation K1 = K2 p^2 no longer held.
      - serious
-     - ota_lp is a two-stage Miller OTA with 60 to 70 dB of loop gain in its stage. This departs from the single-stage amplifier of the specification and needs the plan review again.
-     - ota3_ac bench (``loop_gain_db``, ``k2``); listed in signoff/pending
+     - The first cut used a two-stage Miller OTA. It was replaced by a single-stage folded cascode (finding 12 below): R3f = R, K2 = gm/(gm + Gin) of about 0.97 is accepted, the CMFB sense does not load the outputs, and Go below 1 uS keeps the pole within 0.25 % of R3f·C3.
+     - ota3_ac bench (``k2``, ``tau3_us``, ``gm_ms``, pm rows)
    * - 2
      - The analog-to-digital bridge reported an unknown level between two thresholds, and the fast edge of the kit's clock buffer clocked the logic twice per edge.
      - serious
@@ -128,3 +128,41 @@ These cases came up in simulation of the first transistor cut. Each has its note
      - minor
      - Open. The fixed part of cap_trim should shrink by about three LSBs.
      - cal bench (``code``), tau row
+
+Review of the changes after the first transistor cut
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Raising R3f to restore K2 of a single-stage low-pass OTA also lengthens τ3, because the input loss Gin/gm lowers K2 at every frequency while only the output conductance moves the pole.
+     - serious
+     - ota_lp is a single-stage folded cascode again. R3f equals R, K2 = gm/(gm + Gin) of about 0.97 is accepted, the common-mode sense draws no current from the outputs, and Go below 1 uS keeps the pole within 0.25 % of R3f·C3.
+     - ota3_ac bench (``k2``, ``tau3_us``, ``gm_ms``, rows ota3_pm and ota3_cm_pm); cal bench, row tau
+   * - 13
+     - The calibration comparator was clocked in every low half of clk outside the ramp, also while integrator 1 was shorted, and its sampling network pushed the shorted outputs below vss at decisions that the logic never reads.
+     - serious
+     - The clock gate is a NOR4 that includes short1, so the comparator fires only in HOLD.
+     - calcmp bench (case with ap equal to an); cal and loop benches run to their end at every corner and sample
+   * - 14
+     - OTA1's input offset was missing from the τ stack. It drives a current through the ramp and the hold before the decision, about 0.8 % of τ per mV.
+     - serious
+     - The offset term is in the stack, and ota1_ac prints OTA1's input offset.
+     - ota1_ac bench (``offset_mv``); row tau_mc
+   * - 15
+     - The line for τ2 and τ3 against τ1 had no support. The first cut measured τ2 6.4 % and τ3 3.7 % below τ1 at ss_cold, which the shared code cannot correct.
+     - serious
+     - τ1, τ2 and τ3 are measured at one fixed code at each corner, with the T-switch resistance, and the cause of the gap is mended in the circuit.
+     - cal bench at a fixed code; rows tau and tau_mc
+   * - 16
+     - A loop run cost 50 CPU-minutes at reltol 1e-4, which projects to about 620 CPU-minutes for a whole sign-off run.
+     - serious
+     - CI budget of 180 CPU-minutes. The stiff events go first (finding 13, the comparator dither of cmp_ct in calibration), and each run prints its CPU time.
+     - README run-time table, made by ``python3 -m dogla.runtimes`` from the run logs

@@ -122,9 +122,12 @@ def ratio_db(numerator, denominator):
 
 def mean(time, values, start, stop):
     t, v = window(time, values, start, stop)
-    if t.size < 2:
-        raise MeasureError("too few points for a mean")
-    return np.trapezoid(v, t) / (t[-1] - t[0])
+
+    # Both ends are interpolated onto the window's edges. Without them a switching wave loses up
+    # to one time step at each end, which moved the load offset by several millivolts.
+    t = np.concatenate([[start], t, [stop]])
+    v = np.concatenate([[np.interp(start, time, values)], v, [np.interp(stop, time, values)]])
+    return np.trapezoid(v, t) / (stop - start)
 
 
 def slope(time, values, start, stop):
@@ -164,3 +167,24 @@ def worst_signed(values):
 
 def percent_error(value, target):
     return 100.0 * (value / target - 1.0)
+
+
+def integral_fit(time, values, inputs, start, stop, points=1 << 14):
+    """Gains a_k of values(t) = sum a_k * integral of inputs_k + b (t - start) + c, fitted over the window.
+
+    The free slope and constant take up offsets and a baseline that is still moving, so a
+    stage can be fitted while it settles from reset.
+    """
+    grid, samples = uniform(time, values, start, stop, points)
+    columns = []
+    for signal in inputs:
+        sampled = np.interp(grid, time, signal)
+        columns.append(np.concatenate([[0.0], np.cumsum((sampled[1:] + sampled[:-1]) / 2 * np.diff(grid))]))
+    columns += [grid - start, np.ones_like(grid)]
+    matrix = np.array(columns).T
+    if not np.all(np.isfinite(matrix)) or not np.all(np.isfinite(samples)):
+        raise MeasureError("integral fit on values that are not finite")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, samples, rcond=None)
+    if rank < matrix.shape[1]:
+        raise MeasureError(f"integral fit is degenerate: rank {rank} of {matrix.shape[1]}")
+    return solution[:len(inputs)]

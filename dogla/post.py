@@ -61,7 +61,7 @@ def ripple(folder, vdd):
 # OFFSET
 
 def offset(folder, vdd):
-    periods = 20
+    periods = 10
     start = 36e-6
     stop = start + periods / 768e3
     time, v = measure.load_wrdata(folder / "offset.txt", WAVE_NAMES)
@@ -71,13 +71,31 @@ def offset(folder, vdd):
 
 # CALIBRATION
 
-def cal(folder, vdd):
-    time, v = measure.load_wrdata(folder / "cal.txt", CAL_NAMES)
-    step_up, step_down = 32e-6, 36e-6
-    calibrated(time, v, vdd, step_up - 2e-6)
+CODE_TOP = 31
+FIXED_NAMES = ["fcp1", "fcn1", "fmid", "fmp", "fspa", "fv1p", "fv1n", "fv2p", "fv2n", "fv3p", "fv3n"]
+
+
+def stage_fit(time, v, error, start, stop):
+    """Time constants and K2 of one filter from the step on mid, each stage fitted on its own."""
     v1 = v["v1p"] - v["v1n"]
     v2 = v["v2p"] - v["v2n"]
     v3 = v["v3p"] - v["v3n"]
+    (gain1,) = measure.integral_fit(time, v1, [error], start, stop)
+    (gain2,) = measure.integral_fit(time, v2, [v1], start, stop)
+    drive3, leak3 = measure.integral_fit(time, v3, [error, v3], start, stop)
+    if gain1 <= 0 or gain2 <= 0 or leak3 >= 0:
+        raise measure.MeasureError(f"integrator fits of the wrong sign: {gain1:g}, {gain2:g}, {leak3:g}")
+    tau3 = -1 / leak3
+    return 1 / gain1, 1 / gain2, tau3, drive3 * tau3
+
+
+def cal(folder, vdd):
+    time, v = measure.load_wrdata(folder / "cal.txt", CAL_NAMES + FIXED_NAMES)
+    step_up = 27.5e-6
+    start, stop = step_up - 0.5e-6, time[-1]
+    calibrated(time, v, vdd, step_up - 1e-6)
+    if stop < step_up + 7.5e-6:
+        raise measure.MeasureError(f"the run ends at {stop:g} s, before both steps are over")
 
     code = 0
     for k, name in enumerate(["c0", "c1", "c2", "c3", "c4"]):
@@ -92,34 +110,50 @@ def cal(folder, vdd):
     if np.any(np.abs(spacing - 3) > 0.05):
         raise measure.MeasureError(f"ramps are {np.round(spacing, 2)} clock periods apart, not 3")
     levels = [np.interp(fall, time, (v["spa"] + v["sna"]) / 2) for fall in falls]
-    ramp = np.interp(falls[0], time, v1) - np.interp(rises[0], time, v1)
+    v1 = v["v1p"] - v["v1n"]
+    # OTA1 lags the ramp by tens of ns and catches up once drive falls, so the ramp is
+    # read in the hold, where the comparator reads it.
+    ramp = np.interp(falls[0] + 0.25e-6, time, v1) - np.interp(rises[0], time, v1)
     reference = measure.mean(time, v["vref"], rises[0], falls[0])
     tau_middle = 2 * reference * (falls[0] - rises[0]) / ramp
 
-    # the step on mid
+    # series switches of the calibration branches in the first ramp, as a share of R
+    middle = (rises[0] + falls[0]) / 2
+    at = lambda name: np.interp(middle, time, v[name])
+    cal_switch = max((at("fcp1") - at("spa")) / (at("vref") - at("fcp1")), (at("sna") - at("fcn1")) / at("fcn1"))
+
+    # both filters from the step on mid
     error = v["mid"] - v["half"]
-    delta = measure.mean(time, error, step_up + 0.3e-6, step_down - 0.1e-6)
-    delta -= measure.mean(time, error, step_up - 3e-6, step_up - 0.1e-6)
-    drift = measure.slope(time, v1, step_up - 3e-6, step_up - 0.1e-6)
-    rate = measure.slope(time, v1, step_up + 0.3e-6, step_down - 0.1e-6)
-    tau1 = delta / (rate - drift)
+    tau1, tau2, tau3, k2 = stage_fit(time, v, error, start, stop)
+    fixed = {"v1p": v["fv1p"], "v1n": v["fv1n"], "v2p": v["fv2p"], "v2n": v["fv2n"], "v3p": v["fv3p"], "v3n": v["fv3n"]}
+    fixed_tau1, fixed_tau2, fixed_tau3, fixed_k2 = stage_fit(time, fixed, v["fmid"] - v["half"], start, stop)
 
-    t2, v2_window = measure.window(time, v2, step_up + 0.3e-6, step_down - 0.1e-6)
-    curvature = 2 * np.polyfit(t2 - t2[0], v2_window, 2)[0]
-    tau2 = rate / curvature
-
-    settled, tau3 = measure.first_order(time, v3, step_up + 0.02e-6, step_down - 0.02e-6)
-    swing = settled - measure.mean(time, v3, step_up - 3e-6, step_up - 0.1e-6)
+    # T-switch of the mid input of the second filter, at rest before the step
+    current = measure.mean(time, (v["mid"] - v["fmid"]) / 10.0, start, step_up - 0.05e-6)
+    if current <= 0:
+        raise measure.MeasureError(f"no current into the mid input resistor ({current:g} A)")
+    switch_ohm = measure.mean(time, v["fmp"] - v["fspa"], start, step_up - 0.05e-6) / current
+    resistor_ohm = measure.mean(time, v["fmid"] - v["fmp"], start, step_up - 0.05e-6) / current
 
     errors = [measure.percent_error(tau, TAU_TARGET) for tau in (tau1, tau2, tau3)]
     return dict(
         code=code,
+        code_margin=min(code, CODE_TOP - code),
         tau1_us=tau1 * 1e6,
         tau2_us=tau2 * 1e6,
         tau3_us=tau3 * 1e6,
-        k2=swing / delta,
+        k2=k2,
         tau_err_pct=measure.worst_signed(errors),
         tau_uncal_err_pct=measure.percent_error(tau_middle, TAU_TARGET),
+        fixed_tau1_us=fixed_tau1 * 1e6,
+        fixed_tau2_us=fixed_tau2 * 1e6,
+        fixed_tau3_us=fixed_tau3 * 1e6,
+        fixed_k2=fixed_k2,
+        fixed_tau2_gap_pct=measure.percent_error(fixed_tau2, fixed_tau1),
+        fixed_tau3_gap_pct=measure.percent_error(fixed_tau3, fixed_tau1),
+        tswitch_kohm=switch_ohm * 1e-3,
+        tswitch_pct=100 * switch_ohm / resistor_ohm,
+        cal_switch_pct=100 * cal_switch,
         sum_level_cal_min_v=min(levels),
         sum_level_cal_max_v=max(levels),
     )

@@ -14,6 +14,9 @@ module cal_sar (
     output logic       done
 );
 
+    logic [4:0] code_q;
+    logic       short1_q, short23_q, cal_q, drive_q, en_q, done_q;
+
     typedef enum logic [2:0] {
         SHORT  = 3'd0,
         RAMP   = 3'd1,
@@ -41,54 +44,66 @@ module cal_sar (
         if (!rst_sync_n) begin
             phase     <= SHORT;
             bit_index <= 3'd4;
-            code      <= 5'b10000;
-            short1    <= 1'b1;
-            short23   <= 1'b1;
-            cal       <= 1'b1;
-            drive     <= 1'b0;
-            en        <= 1'b0;
-            done      <= 1'b0;
+            code_q    <= 5'b10000;
+            short1_q  <= 1'b1;
+            short23_q <= 1'b1;
+            cal_q     <= 1'b1;
+            drive_q   <= 1'b0;
+            en_q      <= 1'b0;
+            done_q    <= 1'b0;
         end else begin
             case (phase)
                 SHORT: begin
-                    phase  <= RAMP;
-                    short1 <= 1'b0;
-                    drive  <= 1'b1;
+                    phase    <= RAMP;
+                    short1_q <= 1'b0;
+                    drive_q  <= 1'b1;
                 end
 
                 RAMP: begin
-                    phase <= HOLD;
-                    drive <= 1'b0;
+                    phase   <= HOLD;
+                    drive_q <= 1'b0;
                 end
 
                 HOLD: begin
                     // A ramp under the threshold means the capacitor is too large.
-                    if (!cmp) code[bit_index] <= 1'b0;
+                    if (!cmp) code_q[bit_index] <= 1'b0;
 
                     if (bit_index == 3'd0) begin
-                        phase  <= FINISH;
-                        short1 <= 1'b1;
+                        phase    <= FINISH;
+                        short1_q <= 1'b1;
                     end else begin
-                        phase               <= SHORT;
-                        short1              <= 1'b1;
-                        bit_index           <= bit_index - 3'd1;
-                        code[bit_index - 1] <= 1'b1;
+                        phase                 <= SHORT;
+                        short1_q              <= 1'b1;
+                        bit_index             <= bit_index - 3'd1;
+                        code_q[bit_index - 1] <= 1'b1;
                     end
                 end
 
                 // Clear the last ramp before the loop takes over.
                 FINISH: begin
-                    phase   <= RUN;
-                    short1  <= 1'b0;
-                    short23 <= 1'b0;
-                    cal     <= 1'b0;
-                    en      <= 1'b1;
-                    done    <= 1'b1;
+                    phase     <= RUN;
+                    short1_q  <= 1'b0;
+                    short23_q <= 1'b0;
+                    cal_q     <= 1'b0;
+                    en_q      <= 1'b1;
+                    done_q    <= 1'b1;
                 end
 
                 default: phase <= RUN;
             endcase
         end
     end
+
+    // OUTPUTS
+    // The reset levels are also forced combinationally while rst_n is low. A reset that is
+    // low from power-up gives the flops no edge, so without this the analog side would
+    // see undefined levels until the first clock edge.
+    assign code    = rst_n ? code_q : 5'b10000;
+    assign short1  = short1_q | ~rst_n;
+    assign short23 = short23_q | ~rst_n;
+    assign cal     = cal_q | ~rst_n;
+    assign drive   = drive_q & rst_n;
+    assign en      = en_q & rst_n;
+    assign done    = done_q & rst_n;
 
 endmodule

@@ -166,3 +166,46 @@ def test_worst_signed_both_orders():
 def test_percent_error_sign():
     assert measure.percent_error(1.04, 1.0) == pytest.approx(4.0)
     assert measure.percent_error(0.5, 1.0) == pytest.approx(-50.0)
+
+
+def test_integral_fit_gain_and_sign():
+    time = np.linspace(0, 10e-6, 5001)
+    drive = np.where(time > 2e-6, 0.04, 0.0) - np.where(time > 6e-6, 0.08, 0.0)
+    charge = np.concatenate([[0.0], np.cumsum((drive[1:] + drive[:-1]) / 2 * np.diff(time))])
+    values = 0.3 + charge / 3.2e-6 + 1e3 * time
+    (gain,) = measure.integral_fit(time, values, [drive], 1e-6, 10e-6)
+    assert gain == pytest.approx(1 / 3.2e-6, rel=1e-3)
+    (inverted,) = measure.integral_fit(time, -values, [drive], 1e-6, 10e-6)
+    assert inverted == pytest.approx(-1 / 3.2e-6, rel=1e-3)
+
+
+def test_integral_fit_two_inputs_in_both_orders():
+    time = np.linspace(0, 10e-6, 5001)
+    first = np.sin(2 * math.pi * 2e5 * time)
+    second = np.where(time > 4e-6, 1.0, 0.0)
+    integral = lambda y: np.concatenate([[0.0], np.cumsum((y[1:] + y[:-1]) / 2 * np.diff(time))])
+    values = 2e5 * integral(first) - 5e5 * integral(second)
+    assert measure.integral_fit(time, values, [first, second], 0, 10e-6) == pytest.approx([2e5, -5e5], rel=1e-3)
+    assert measure.integral_fit(time, values, [second, first], 0, 10e-6) == pytest.approx([-5e5, 2e5], rel=1e-3)
+
+
+def test_integral_fit_rejects_a_dead_input():
+    time = np.linspace(0, 10e-6, 501)
+    with pytest.raises(MeasureError, match="degenerate"):
+        measure.integral_fit(time, time, [np.zeros_like(time)], 1e-6, 9e-6)
+
+
+def test_integral_fit_rejects_nan():
+    time = np.linspace(0, 10e-6, 501)
+    values = np.where(time > 5e-6, np.nan, time)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.integral_fit(time, values, [np.ones_like(time)], 1e-6, 9e-6)
+
+
+def test_mean_reaches_the_window_edges():
+    # a level of 3 V from 0.5 s on, sampled so that no point sits on either edge of the window
+    time = np.array([0.0, 0.45, 0.55, 0.95, 1.05, 2.0])
+    values = np.array([0.0, 0.0, 3.0, 3.0, 3.0, 3.0])
+    # exact: 0.5 s at 0, the ramp from 0.45 to 0.55 s, then 3 V until 1.0 s
+    assert measure.mean(time, values, 0.1, 1.0) == pytest.approx((0.1 * 1.5 + 0.45 * 3.0) / 0.9)
+    assert measure.mean(time, values, 0.6, 1.0) == pytest.approx(3.0)

@@ -86,58 +86,121 @@ def test_offset_sign(tmp_path, grid):
 
 # CALIBRATION
 
-def cal_waves(time, tau1, tau2, tau3, tau_middle, code=0b10110, delta=0.04):
-    period = 1 / 768e3
-    drive = np.zeros_like(time)
-    v1 = np.zeros_like(time)
-    for k in range(5):
-        rise = 5.2e-6 + 3 * k * period
-        on = (time >= rise) & (time < rise + period)
-        drive[on] = VDD
-        v1[on] = 2 * 0.6 * (time[on] - rise) / tau_middle
-        hold = (time >= rise + period) & (time < rise + 2 * period)
-        v1[hold] = 2 * 0.6 * period / tau_middle
+PERIOD = 1 / 768e3
+STEP = 27.5e-6
+R_UNIT = 318e3
 
-    up = (time >= 32e-6) & (time < 36e-6)
-    down = (time >= 36e-6) & (time < 40e-6)
-    error = np.where(up, delta, np.where(down, -delta, 0.0))
-    s = time - 32e-6
-    v1 = np.where(up, delta * s / tau1, v1)
-    v2 = np.where(up, delta * s ** 2 / (2 * tau1 * tau2), 0.0)
-    v3 = np.where(up, delta * (1 - np.exp(-s / tau3)), 0.0)
+
+def integrate(time, values):
+    return np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))])
+
+
+def stages(time, error, tau1, tau2, tau3, k2, drift=2e3, v3_start=0.02):
+    """Open-loop filter outputs from reset release at 26.2 us, v3 still settling at the step."""
+    live = time >= 26.2e-6
+    v1 = np.where(live, integrate(time, error) / tau1 + drift * (time - 26.2e-6), 0.0)
+    v2 = np.where(live, integrate(time, v1) / tau2, 0.0)
+    v3 = np.zeros_like(time)
+    level = v3_start
+    for k in range(1, time.size):
+        if not live[k]:
+            continue
+        step = np.exp(-(time[k] - time[k - 1]) / tau3)
+        target = k2 * (error[k] + error[k - 1]) / 2
+        level = target + (level - target) * step
+        v3[k] = level
+    return v1, v2, v3
+
+
+def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_ohm=1e3, lag=0.0):
+    drive = np.zeros_like(time)
+    ramp = np.zeros_like(time)
+    for k in range(5):
+        rise = 5.2e-6 + 3 * k * PERIOD
+        on = (time >= rise) & (time < rise + PERIOD)
+        drive[on] = VDD
+        ramp[on] = 2 * 0.6 * np.maximum(time[on] - rise - lag, 0) / tau_middle
+        hold = (time >= rise + PERIOD) & (time < rise + 2 * PERIOD)
+        ramp[hold] = 2 * 0.6 * PERIOD / tau_middle
+
+    error = delta * np.clip((time - STEP) / 10e-9, 0, 1) - 2 * delta * np.clip((time - STEP - 4e-6) / 10e-9, 0, 1)
+    v1, v2, v3 = stages(time, error, *main)
+    v1 = np.where(time < 26.2e-6, ramp, v1)
+    f1, f2, f3 = stages(time, error, *fixed)
 
     half = np.full_like(time, PVDD / 2)
-    bits = [np.full_like(time, VDD * ((code >> k) & 1)) for k in (4, 3, 2, 1, 0)]
+    mid = half + error
     level = np.full_like(time, 0.82)
-    done = np.where(time > 26e-6, VDD, 0.0)
-    return [half, half, half + error, half, np.full_like(time, 0.6), done, drive,
-            v1 / 2, -v1 / 2, v2 / 2, -v2 / 2, v3 / 2, -v3 / 2, level, level, *bits]
+    vref = np.full_like(time, 0.6)
+    share = switch_ohm / (R_UNIT + switch_ohm)
+    fcp1 = level + (vref - level) * share
+    fcn1 = level * (1 - share)
+    fspa = np.full_like(time, 0.85)
+    fmid = (mid * (R_UNIT + switch_ohm) + 10 * fspa) / (R_UNIT + switch_ohm + 10)
+    fmp = fspa + (fmid - fspa) * share
+    bits = [np.full_like(time, VDD * ((code >> k) & 1)) for k in (4, 3, 2, 1, 0)]
+    done = np.where(time > 26.2e-6, VDD, 0.0)
+    return [half, half, mid, half, vref, done, drive,
+            v1 / 2, -v1 / 2, v2 / 2, -v2 / 2, v3 / 2, -v3 / 2, level, level, *bits,
+            fcp1, fcn1, fmid, fmp, fspa, f1 / 2, -f1 / 2, f2 / 2, -f2 / 2, f3 / 2, -f3 / 2]
 
 
 @pytest.fixture
 def cal_grid():
-    return np.arange(0, 52e-6, 2e-9)
+    return np.arange(0, 35.5e-6, 2e-9)
+
+
+MAIN = (3.25e-6, 3.10e-6, 3.20e-6, 0.95)
+FIXED = (3.40e-6, 3.20e-6, 3.60e-6, 1.0)
 
 
 def test_cal_time_constants(tmp_path, cal_grid):
-    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, 3.25e-6, 3.10e-6, 3.20e-6, 3.0e-6))
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6))
     figures = post.cal(tmp_path, VDD)
     assert figures["code"] == 0b10110
+    assert figures["code_margin"] == 31 - 0b10110
     assert figures["tau1_us"] == pytest.approx(3.25, rel=2e-3)
-    assert figures["tau2_us"] == pytest.approx(3.10, rel=5e-3)
+    assert figures["tau2_us"] == pytest.approx(3.10, rel=2e-3)
     assert figures["tau3_us"] == pytest.approx(3.20, rel=2e-3)
-    assert figures["k2"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["k2"] == pytest.approx(0.95, rel=2e-3)
     assert figures["tau_err_pct"] == pytest.approx(100 * (3.10e-6 / TAU_TARGET - 1), abs=0.2)
     assert figures["tau_uncal_err_pct"] == pytest.approx(100 * (3.0e-6 / TAU_TARGET - 1), abs=0.2)
+    assert figures["fixed_tau1_us"] == pytest.approx(3.40, rel=2e-3)
+    assert figures["fixed_tau3_us"] == pytest.approx(3.60, rel=2e-3)
+    assert figures["fixed_tau2_gap_pct"] == pytest.approx(100 * (3.20 / 3.40 - 1), abs=0.2)
+    assert figures["fixed_tau3_gap_pct"] == pytest.approx(100 * (3.60 / 3.40 - 1), abs=0.2)
+    assert figures["tswitch_kohm"] == pytest.approx(1.0, rel=1e-2)
+    assert figures["tswitch_pct"] == pytest.approx(100 * 1e3 / R_UNIT, rel=1e-2)
+    assert figures["cal_switch_pct"] == pytest.approx(100 * 1e3 / R_UNIT, rel=1e-2)
+
+
+def test_cal_reads_the_ramp_after_the_lag_of_ota1(tmp_path, cal_grid):
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, lag=35e-9))
+    assert post.cal(tmp_path, VDD)["tau_uncal_err_pct"] == pytest.approx(100 * (3.0e-6 / TAU_TARGET - 1), abs=0.2)
 
 
 def test_cal_worst_in_the_other_order(tmp_path, cal_grid):
-    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, 3.10e-6, 3.25e-6, 3.20e-6, 3.0e-6))
+    main = (3.10e-6, 3.25e-6, 3.20e-6, 1.0)
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, main, FIXED, 3.0e-6))
     assert post.cal(tmp_path, VDD)["tau_err_pct"] == pytest.approx(100 * (3.10e-6 / TAU_TARGET - 1), abs=0.2)
 
 
+def test_cal_k2_is_not_fooled_by_a_settling_baseline(tmp_path, cal_grid):
+    main = (3.2e-6, 3.2e-6, 3.2e-6, 1.0)
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, main, FIXED, 3.0e-6))
+    assert post.cal(tmp_path, VDD)["k2"] == pytest.approx(1.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("code, margin", [(2, 2), (29, 2), (0, 0), (16, 15)])
+def test_cal_code_margin_to_the_nearer_end(tmp_path, cal_grid, code, margin):
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, code=code))
+    figures = post.cal(tmp_path, VDD)
+    assert figures["code"] == code
+    assert figures["code_margin"] == margin
+
+
 def test_cal_needs_five_ramps(tmp_path, cal_grid):
-    waves = cal_waves(cal_grid, 3.2e-6, 3.2e-6, 3.2e-6, 3.0e-6)
+    waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
     waves[6] = np.where(cal_grid < 10e-6, waves[6], 0.0)
     write(tmp_path / "cal.txt", cal_grid, waves)
     with pytest.raises(MeasureError, match="5 ramps"):
@@ -145,13 +208,25 @@ def test_cal_needs_five_ramps(tmp_path, cal_grid):
 
 
 def test_cal_rejects_ramps_at_the_wrong_spacing(tmp_path, cal_grid):
-    waves = cal_waves(cal_grid, 3.2e-6, 3.2e-6, 3.2e-6, 3.0e-6)
-    period = 1 / 768e3
+    waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
     shifted = np.zeros_like(cal_grid)
     for k in range(5):
-        rise = 5.2e-6 + 2 * k * period
-        shifted[(cal_grid >= rise) & (cal_grid < rise + period / 2)] = VDD
+        rise = 5.2e-6 + 2 * k * PERIOD
+        shifted[(cal_grid >= rise) & (cal_grid < rise + PERIOD / 2)] = VDD
     waves[6] = shifted
     write(tmp_path / "cal.txt", cal_grid, waves)
     with pytest.raises(MeasureError, match="apart"):
+        post.cal(tmp_path, VDD)
+
+
+def test_cal_fails_on_a_run_that_stopped_early(tmp_path, cal_grid):
+    keep = cal_grid < 30e-6
+    waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
+    write(tmp_path / "cal.txt", cal_grid[keep], [w[keep] for w in waves])
+    with pytest.raises(MeasureError, match="before both steps"):
+        post.cal(tmp_path, VDD)
+
+
+def test_cal_fails_on_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
         post.cal(tmp_path, VDD)

@@ -1,0 +1,39 @@
+import pytest
+
+from dogla import runtimes
+from dogla.measure import MeasureError
+
+
+def make_run(root, bench, run, text):
+    folder = root / "spec" / bench / run
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_sums_by_bench(tmp_path):
+    make_run(tmp_path, "loop", "tt", "x\nTotal analysis time (seconds) = 120\n")
+    make_run(tmp_path, "loop", "ff_hot", "Total analysis time (seconds) = 60\n")
+    make_run(tmp_path, "cal", "tt", "Total analysis time (seconds) = 30.5\n")
+    benches = runtimes.collect(tmp_path)
+    assert sorted(benches["loop"]) == [("ff_hot", 60.0), ("tt", 120.0)]
+    text, total = runtimes.table(benches)
+    assert total == pytest.approx(210.5)
+    assert "| loop | 2 | 3.0 | 2.0 |" in text
+    assert "| cal | 1 | 0.5 | 0.5 |" in text
+
+
+def test_last_rusage_line_counts(tmp_path):
+    make_run(tmp_path, "ac", "tt", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 4\n")
+    assert runtimes.collect(tmp_path)["ac"] == [("tt", 4.0)]
+
+
+def test_run_without_rusage_is_listed(tmp_path):
+    make_run(tmp_path, "bias", "tt", "Total analysis time (seconds) = abc\n")
+    text, total = runtimes.table(runtimes.collect(tmp_path))
+    assert total == 0
+    assert "runs without an rusage line: bias/tt" in text
+
+
+def test_no_logs_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no run logs"):
+        runtimes.collect(tmp_path)

@@ -20,8 +20,8 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 | ota_int | inp inn outp outn vcm ib vdd vss | two-stage Miller fully differential OTA with continuous-time CMFB, both integrators |
 | cap_trim | top bot b0 b1 b2 b3 b4 vdd vss | 7.5 pF fixed cap_cmim plus a binary bank of 170 fF units behind lv switches |
 | int1_core | sp sn outp outn vcm ib rst b0 b1 b2 b3 b4 vdd vss | ota_int, both cap_trim sides and the reset switches of the first integrator |
-| ota_lp | inp inn outp outn vcm ib vdd vss | fully differential OTA of the summing low-pass, two-stage (see below) |
-| cmp_ct | ap an bp bn q qb ib vdd vss | continuous-time comparator summing v2 and v3 on two matched pairs, with an output latch |
+| ota_lp | inp inn outp outn vcm ib vdd vss | single-stage folded-cascode fully differential OTA of the summing low-pass, CMFB on two degenerated sense pairs that draw no current from the outputs |
+| cmp_ct | ap an bp bn rst q qb ib vdd vss | continuous-time comparator summing v2 and v3 on two matched pairs, with an output latch held at q low while rst is high |
 | cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a latch |
 | sum_net | x xb mid out pvdd sp sn cal drive runb vref vdd vss | rppd summing network with T-switches, Rcm and its vdd/vss foot, and the Rcal branches |
 | lvl_shift | in out outb vdd pvdd vss | cross-coupled hv level shifter that defaults to out low while vdd is absent |
@@ -31,9 +31,9 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 
 `sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. The levels `integ1`, `integ2`, `lpf`, `loop_filter` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, and estimated wire loads.
 
-The specification asks for a single-stage summing and low-pass OTA. A single stage that drives R3f (318 kΩ) to the summing node reached only about 37 dB, which left K2 13 to 18 % short of 1 and broke the cancellation K1 = K2·p² (`doc/notes/ota_lp-loop-gain.md`). `ota_lp` is therefore a two-stage Miller OTA at about 77 µA, with a DC loop gain of 60 to 70 dB in its stage. This departure is listed in `signoff/pending` until the architecture is reviewed again.
+`ota_lp` is a single-stage folded cascode, as the specification asks. R3f stays equal to R and K2 = gm/(gm + Gin) is accepted at about 0.97 with gm of 0.75 to 1.08 mS, while the pole stays within 0.25 % of R3f·C3 because the output conductance is below 1 µS (`doc/notes/ota_lp-single-stage.md`). The OTA draws about 129 µA at tt. The two-stage version of the first cut is described in `doc/notes/ota_lp-loop-gain.md`.
 
-The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_cosim with Icarus. Kit buffers (sg13g2_buf_1, sg13g2_buf_2) stand between the bridges and every analog node, and the calibration comparator's clock is gated by a kit NOR3 so that it runs only outside the ramp and before the loop starts.
+The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_cosim with Icarus. Kit buffers (sg13g2_buf_1, sg13g2_buf_2) stand between the bridges and every analog node, and the calibration comparator's clock is gated by a kit NOR4 with drive, short1 and en, so that it fires only in the hold period of a trial. cmp_ct is held with q low by short23 until the loop runs, because both integrators in front of it are shorted during the search.
 
 ## Results
 

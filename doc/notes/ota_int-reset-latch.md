@@ -4,6 +4,6 @@ A transient of the first integrator at ss_cold settled during reset with both ou
 
 We now feed every fold source from the common-mode loop (three copies of its diode, 15 uA). With the pair off, the loop can turn the sources fully off, so the sinks pull the first stage down and the outputs recover. The reset state now holds the outputs at vcm at all three corners.
 
-The larger steered current doubled the common-mode loop gain and put a low pole at the diode, and the common-mode phase margin fell to 25 deg at ff_hot. We shortened the steered devices to 2 um, halved the sense pair and raised the Miller capacitors to 6.3 pF. The common-mode margin is now 58 deg at ff_hot. ota_lp got the same change, with a 2 um sense pair.
+The larger steered current doubled the common-mode loop gain and put a low pole at the diode, and the common-mode phase margin fell to 25 deg at ff_hot. We shortened the steered devices to 2 um, halved the sense pair and raised the Miller capacitors to 6.3 pF. The common-mode margin is now 58 deg at ff_hot. The single-stage ota_lp also copies every fold source from the common-mode diode (`ota_lp-single-stage.md`).
 
 The reset states come from transients of int1_core on copies of the generated decks (schematic). The 58 deg margin at ff_hot is the ota1_ac bench's cm_pm_deg in the sign-off run.
