@@ -39,7 +39,24 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 The figures below come from the `.ci/run` of this tree on a clean clone (`signoff run`), unless a row names another run. The first-integrator core is drawn and extracted (capacitance only) in every bench. Everything else is schematic. A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | not finished | - | - |
+| no_skip | skipped pulses over 130 µs | 0 | not finished | - (stop at 75.0 µs) | - (stop at 72.4 µs) |
+| idd | VDD current over the window | 0.8 mA | not finished | - | - |
+| psrr | 20 kHz ripple rejection, zero input | 26 dB | not finished | - (stop at 24.94 µs) | not finished |
+| tau | worst time-constant error after the search | ±4 % | -1.38 % (code 13) | -2.03 % (code 3) | -1.64 % (code 26) |
+| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -4.88 to +2.42 % (codes 2 to 4) | |
+| tau_uncal | error at the middle code | reported | +5.3 % | | |
+| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -8.3 to +0.9 mV (5 of 8; 3 stop) | |
+| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 68.9°, 55.1° | 88.3 dB, 73.4°, 60.8° | 80.3 dB, 66.4°, 51.2° |
+| ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.5°, 70.2° | 79.0°, 76.8° | 76.6°, 61.6° |
+| calcmp_decisions | wrong calibration-comparator decisions, nominal | 0 | 0 | 0 | 0 |
+| calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | 2.8 to 7.4 mV where found, wrong decisions in every sample | | |
+| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.47 V, 5.5 µA | 1.35 V, 1.6 µA | 1.55 V, 7.1 µA |
+| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | not finished (its deck follows the loop run at ff_hot, which stops at 72.4 µs) |
+
+"not finished" marks a run that was still going when this table was written: the loop bench at tt and the ripple bench at tt and ff_hot each take about an hour of CPU time at reltol 1e-4 on the busy machine, and their figures are in the CI log. The ota1 rows come from `ota1_ac` on the extracted core and the ota3 rows from `ota3_ac` on the schematic (`signoff sim` on the same tree), and calcmp_decisions from `signoff sim ... calcmp`. The nopower bench at tt gave 10 mV on the lv switch nodes and 10 µA of load current, and the bias start-up 0.83 µs, in `signoff sim` on this tree. The crossings of `doc/crossings.md` hold the OTA2 margins at four more corners.
 
 The crossings of supply, temperature and passives are recorded in `doc/crossings.md`.
 
@@ -51,7 +68,17 @@ The crossings of supply, temperature and passives are recorded in `doc/crossings
 
 ngspice runs at reltol 1e-4 with gear integration. Every looser setting that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints its own CPU time with `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums them by bench at the end of CI.
 
-RUNTIME_TABLE
+| bench | runs | CPU minutes each, measured in the clean-clone run |
+| --- | --- | --- |
+| loop | 3 | 25 at ff_hot and 27.5 at ss_cold to their stops, tt about an hour on the loaded machine |
+| ripple | 3 | 3.7 at ss_cold to its stop, tt and ff_hot about an hour |
+| offset | 8 | about 19 for each sample that finishes |
+| stress | 1 | about 25 to the stop of the loop at ff_hot |
+| cal | 11 | about 3 |
+| vddfirst | 3 | about 2 |
+| short benches and int1_core | 30 | under 1 each |
+
+The runs of `.ci/run` share the machine's cores, and "Total analysis time" of ngspice grows when more runs than cores are active, so these figures lie above the cost on an idle core. Summed, CI costs about 300 CPU-minutes against the 180 of the plan, and the longest run sets its wall time at close to an hour on 8 cores against 30 minutes. Both stay listed in `signoff/pending` (ci_budget).
 
 ## Use
 
