@@ -44,7 +44,7 @@ The figures below come from the `.ci/run` of this tree on a clean clone (`signof
 | main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | not finished | - | - |
 | no_skip | skipped pulses over 130 µs | 0 | not finished | - (stop at 75.0 µs) | - (stop at 72.4 µs) |
 | idd | VDD current over the window | 0.8 mA | not finished | - | - |
-| psrr | 20 kHz ripple rejection, zero input | 26 dB | not finished | - (stop at 24.94 µs) | not finished |
+| psrr | 20 kHz ripple rejection, zero input | 26 dB | 35.9 dB | - (stop at 24.94 µs) | 37.4 dB |
 | tau | worst time-constant error after the search | ±4 % | -1.38 % (code 13) | -2.03 % (code 3) | -1.64 % (code 26) |
 | tau_mc | the same over 8 samples at ss_cold | ±4 % | | -4.88 to +2.42 % (codes 2 to 4) | |
 | tau_uncal | error at the middle code | reported | +5.3 % | | |
@@ -56,7 +56,7 @@ The figures below come from the `.ci/run` of this tree on a clean clone (`signof
 | vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.47 V, 5.5 µA | 1.35 V, 1.6 µA | 1.55 V, 7.1 µA |
 | stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | not finished (its deck follows the loop run at ff_hot, which stops at 72.4 µs) |
 
-"not finished" marks a run that was still going when this table was written: the loop bench at tt and the ripple bench at tt and ff_hot each take about an hour of CPU time at reltol 1e-4 on the busy machine, and their figures are in the CI log. The ota1 rows come from `ota1_ac` on the extracted core and the ota3 rows from `ota3_ac` on the schematic (`signoff sim` on the same tree), and calcmp_decisions from `signoff sim ... calcmp`. The nopower bench at tt gave 10 mV on the lv switch nodes and 10 µA of load current, and the bias start-up 0.83 µs, in `signoff sim` on this tree. The crossings of `doc/crossings.md` hold the OTA2 margins at four more corners.
+"not finished" marks a run that was still going when this table was written: the loop bench at tt takes about an hour of CPU time at reltol 1e-4 on the busy machine, and their figures are in the CI log. The ota1 rows come from `ota1_ac` on the extracted core and the ota3 rows from `ota3_ac` on the schematic (`signoff sim` on the same tree), and calcmp_decisions from `signoff sim ... calcmp`. The nopower bench at tt gave 10 mV on the lv switch nodes and 10 µA of load current, and the bias start-up 0.83 µs, in `signoff sim` on this tree. The crossings of `doc/crossings.md` hold the OTA2 margins at four more corners.
 
 The crossings of supply, temperature and passives are recorded in `doc/crossings.md`.
 
@@ -71,7 +71,7 @@ ngspice runs at reltol 1e-4 with gear integration. Every looser setting that we 
 | bench | runs | CPU minutes each, measured in the clean-clone run |
 | --- | --- | --- |
 | loop | 3 | 25 at ff_hot and 27.5 at ss_cold to their stops, tt about an hour on the loaded machine |
-| ripple | 3 | 3.7 at ss_cold to its stop, tt and ff_hot about an hour |
+| ripple | 3 | 3.7 at ss_cold to its stop, about 45 at tt and ff_hot |
 | offset | 8 | about 19 for each sample that finishes |
 | stress | 1 | about 25 to the stop of the loop at ff_hot |
 | cal | 11 | about 3 |
