@@ -41,9 +41,9 @@ The figures below come from the `.ci/run` of this tree on a clean clone (`signof
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | not finished | - | - |
-| no_skip | skipped pulses over 130 µs | 0 | not finished | - (stop at 75.0 µs) | - (stop at 72.4 µs) |
-| idd | VDD current over the window | 0.8 mA | not finished | - | - |
+| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.012 dB | - | - |
+| no_skip | skipped pulses over 130 µs | 0 | 1 in 99 periods | - (stop at 75.0 µs) | - (stop at 72.4 µs) |
+| idd | VDD current over the window | 0.8 mA | 0.505 mA | - | - |
 | psrr | 20 kHz ripple rejection, zero input | 26 dB | 35.9 dB | - (stop at 24.94 µs) | 37.4 dB |
 | tau | worst time-constant error after the search | ±4 % | -1.38 % (code 13) | -2.03 % (code 3) | -1.64 % (code 26) |
 | tau_mc | the same over 8 samples at ss_cold | ±4 % | | -4.88 to +2.42 % (codes 2 to 4) | |
@@ -54,9 +54,9 @@ The figures below come from the `.ci/run` of this tree on a clean clone (`signof
 | calcmp_decisions | wrong calibration-comparator decisions, nominal | 0 | 0 | 0 | 0 |
 | calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | 2.8 to 7.4 mV where found, wrong decisions in every sample | | |
 | vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.47 V, 5.5 µA | 1.35 V, 1.6 µA | 1.55 V, 7.1 µA |
-| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | not finished (its deck follows the loop run at ff_hot, which stops at 72.4 µs) |
+| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | - (stop at 72.4 µs, as the loop run) |
 
-"not finished" marks a run that was still going when this table was written: the loop bench at tt takes about an hour of CPU time at reltol 1e-4 on the busy machine, and their figures are in the CI log. The ota1 rows come from `ota1_ac` on the extracted core and the ota3 rows from `ota3_ac` on the schematic (`signoff sim` on the same tree), and calcmp_decisions from `signoff sim ... calcmp`. The nopower bench at tt gave 10 mV on the lv switch nodes and 10 µA of load current, and the bias start-up 0.83 µs, in `signoff sim` on this tree. The crossings of `doc/crossings.md` hold the OTA2 margins at four more corners.
+The ota1 rows come from `ota1_ac` on the extracted core and the ota3 rows from `ota3_ac` on the schematic (`signoff sim` on the same tree), and calcmp_decisions from `signoff sim ... calcmp`. The nopower bench at tt gave 10 mV on the lv switch nodes and 10 µA of load current, and the bias start-up 0.83 µs, in `signoff sim` on this tree. The crossings of `doc/crossings.md` hold the OTA2 margins at four more corners.
 
 The crossings of supply, temperature and passives are recorded in `doc/crossings.md`.
 
@@ -70,7 +70,7 @@ ngspice runs at reltol 1e-4 with gear integration. Every looser setting that we 
 
 | bench | runs | CPU minutes each, measured in the clean-clone run |
 | --- | --- | --- |
-| loop | 3 | 25 at ff_hot and 27.5 at ss_cold to their stops, tt about an hour on the loaded machine |
+| loop | 3 | 25 at ff_hot and 27.5 at ss_cold to their stops, about 55 at tt |
 | ripple | 3 | 3.7 at ss_cold to its stop, about 45 at tt and ff_hot |
 | offset | 8 | about 19 for each sample that finishes |
 | stress | 1 | about 25 to the stop of the loop at ff_hot |
