@@ -4,12 +4,21 @@ The plan expected the integrating capacitors to be smallest at ss_cold and the t
 
 ## Fixed part
 
-The RC product at a given code spans a factor of 1.50 from ss_cold to ff_hot, so the codes found span 23 for any fixed part, and the fixed part only places that span inside the bank. We cut the fixed part of cap_trim from 44 to 42 units of the bank's 10.6 µm by 10.6 µm cap_cmim (about 170 fF each), so every capacitor stays one unit of one size for the common-centroid array. The fixed part is now 7.1 pF.
+The RC product at a given code spans a factor of 1.50 from ss_cold to ff_hot, so the codes found span 23 for any fixed part, and the fixed part only places that span inside the bank. Every capacitor stays one unit of one size for the common-centroid array, so the fixed part moves in whole units of the bank's 10.6 µm by 10.6 µm cap_cmim (about 170 fF each).
 
-| run (cal testbench, schematic, `signoff sim`) | code | distance to the nearer end |
+- With 42 units the sign-off run on a clean clone ended at code 13 at tt, 3 at ss_cold and 26 at ff_hot, but mismatch samples 6 and 7 at ss_cold ended at code 2, and so did the crossing with ff devices, wcs passives and 85 C (`doc/crossings.md`).
+- We cut the fixed part to 40 units (6.8 pF). One unit moves the code by one step, because the search trims the same total capacitance.
+
+| run (cal testbench, schematic, first integrator core extracted) | code | distance to the nearer end |
 | --- | --- | --- |
-| tt | 14 | 14 |
-| ss_cold | 4 | 4 |
+| tt (`build/work/trim40-cal-ttff`) | 15 | 15 |
+| ff_hot (`build/work/trim40-cal-ttff`) | 28 | 3 |
+| ss_cold, samples 1, 2, 4, 5, 6, 8 (`build/work/trim40-cal-sscold-2`) | 5, 4, 7, 4, 4, 4 | 4 to 7 |
+| ff_hot_slowpassives crossing (`build/work/trim40-cal-crossings`) | 4 | 4 |
+
+The ss_cold nominal run and samples 3 and 7 of that run stopped on "timestep too small" during the search (20.42, 9.31 and 12.61 µs), as did the ss_cold_hivdd crossing (9.31 µs), so they gave no code. The top end at ff_hot keeps exactly the three codes to spare, and the crossing with ss devices and bcs passives, which ended at code 27 with 42 units, is expected at 29, two codes from the top. That crossing was not rerun.
+
+The 5-bit bank holds the ss_cold to ff_hot span of 23 codes with three to spare at each end, but not the wider span of the passive crossings together with mismatch. A sixth bit or a smaller spread of the RC product would be needed for those.
 
 ## LSB at ss_cold
 
