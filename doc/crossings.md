@@ -30,5 +30,5 @@ A negative startup_us at ff_hot_lowvdd means that the reference reached 95 % of 
 
 ## What missed
 
-- The trim range. The table above was run with 42 fixed units in cap_trim. At ff_hot_slowpassives (ff devices, wcs passives, 85 C) the search ended at code 2, two codes from the bottom, against the three that the plan asks for. The code follows the RC product alone, and slow passives at 85 C give the largest RC of all the cases run, larger than at ss_cold. ss_cold_hivdd ended at code 3. With the fixed part cut to 40 units, ff_hot_slowpassives ends at code 4 (`build/work/trim40-cal-crossings`, cal bench alone), and ss_cold_hivdd stopped on "timestep too small" at 9.31 µs in the search, so it gave no code. ss_cold_fastpassives, at code 27 with 42 units, is expected at 29, two codes from the top, and was not rerun. The case stays listed in signoff/pending under trim_range.
+- The trim range. The table above was run with 42 fixed units in cap_trim. At ff_hot_slowpassives (ff devices, wcs passives, 85 C) the search ended at code 2, two codes from the bottom, against the three that the plan asks for. The code follows the RC product alone, and slow passives at 85 C give the largest RC of all the cases run, larger than at ss_cold. ss_cold_hivdd ended at code 3. With the fixed part cut to 40 units, ff_hot_slowpassives ends at code 4 (`build/work/trim40-cal-crossings`, cal bench alone), and ss_cold_hivdd stopped on "timestep too small" at 9.31 µs in the search, so it gave no code. ss_cold_fastpassives, at code 27 with 42 units, would move to about 29, two codes from the top, but its rerun stopped at 16.50 µs in the search (`build/work/trim40-cal-fastpassives`). The case stays listed in signoff/pending under trim_range.
 - Everything else that these benches judge held at every crossing: tau within 4 %, the OTA gain and phase margins, the bias start-up, and the calibration comparator's decisions with nominal devices.
