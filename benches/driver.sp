@@ -40,6 +40,15 @@ Xshift_en en_lv en enb vdd pvdd 0 lvl_shift
 Xdrv cmd en gp gn pvdd 0 gate_drv
 Xbridge gp gn out pvdd 0 hbridge
 
+* OUTPUT PAD
+* Same pad and ESD diodes as at the out pin of dogla, so the dead-time
+* swing of out is clamped as on the chip.
+Xesdhi1 pvdd out 0 diodevdd_4kv
+Xesdhi2 pvdd out 0 diodevdd_4kv
+Xesdlo1 pvdd out 0 diodevss_4kv
+Xesdlo2 pvdd out 0 diodevss_4kv
+XCpad out 0 cap_cmim w=8.2u l=8.2u
+
 * LOAD
 * 10 uH with Q 20 at 768 kHz, then the 32 ohm receiver.
 Vsense out coil 0
