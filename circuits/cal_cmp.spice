@@ -1,16 +1,22 @@
 .subckt cal_cmp ap an tp tn clk q vdd vss
 
 * CLOCK PHASES
+* The input and preamplifier resets open on clk_n and rst_p, and the swap follows on clk_p
+* and clk_pb behind a slow inverter. A reset still conducting during the swap would let part
+* of the sampled difference leak into tp.
 XMK1N clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
 XMK1P clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos for a mid-rail trip point
-XMK2N clk_p clk_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives eight switch gates
-XMK2P clk_p clk_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the nmos
-XMK3N clk_pb clk_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives eight switch gates
-XMK3P clk_pb clk_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the nmos
+XMK2N rst_p clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives four reset gates
+XMK2P rst_p clk_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
+XMK3N swap_n rst_p vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 ; long channel, holds the swap back about 1 ns after the resets
+XMK3P swap_n rst_p vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 ; long channel
+XMK4N clk_p swap_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives eight wide switch gates
+XMK4P clk_p swap_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
+XMK5N clk_pb clk_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives eight wide switch gates
+XMK5P clk_pb clk_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
 
 * FIRING DELAY
-* The latch fires about 35 ns after the swap, once the sampling capacitors have settled
-* onto tp and tn through the divider impedance.
+* The latch fires about 35 ns after the swap, once both preamplifier stages have settled.
 XRD clk_p delay_rc vss rppd w=0.5u l=190u ; about 100 kohm, precision not needed
 XCD delay_rc vss cap_cmim w=18u l=18u ; about 490 fF, tau near 50 ns with XRD
 XMD1N delay_n delay_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
@@ -23,68 +29,109 @@ XMF1P fire_b clk_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parallel pull-up of 
 XMF2P fire_b delay_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parallel pull-up of the nand
 
 * SAMPLING SWITCHES
-* While clk is low each capacitor sits on the opposite input and the latch inputs are held at vss.
+* While clk is low each capacitor sits on the opposite input and inp and inn are held at tp.
 * After the rising edge the swap moves inp by (ap - an) - (tp - tn) and inn by its negative.
-XSA1N top_ap clk_pb an vss sg13_lv_nmos w=2u l=0.13u ng=1 ; transmission gate, both devices for 0.1 to 1 V inputs
-XSA1P top_ap clk_p an vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
-XSA2N top_ap clk_p ap vss sg13_lv_nmos w=2u l=0.13u ng=1 ; transmission gate
-XSA2P top_ap clk_pb ap vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
-XST1N top_tp clk_pb tp vss sg13_lv_nmos w=2u l=0.13u ng=1 ; transmission gate
-XST1P top_tp clk_p tp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
-XST2N top_tp clk_p tn vss sg13_lv_nmos w=2u l=0.13u ng=1 ; transmission gate
-XST2P top_tp clk_pb tn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
-XSB1N top_an clk_pb ap vss sg13_lv_nmos w=2u l=0.13u ng=1 ; transmission gate
-XSB1P top_an clk_p ap vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
-XSB2N top_an clk_p an vss sg13_lv_nmos w=2u l=0.13u ng=1 ; transmission gate
-XSB2P top_an clk_pb an vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
-XSU1N top_tn clk_pb tn vss sg13_lv_nmos w=2u l=0.13u ng=1 ; transmission gate
-XSU1P top_tn clk_p tn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
-XSU2N top_tn clk_p tp vss sg13_lv_nmos w=2u l=0.13u ng=1 ; transmission gate
-XSU2P top_tn clk_pb tp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
+XSA1N top_ap clk_pb an vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate, both devices for 0.1 to 1 V inputs, wide for the 486 fF tops at ss_cold
+XSA1P top_ap clk_p an vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the nmos
+XSA2N top_ap clk_p ap vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate
+XSA2P top_ap clk_pb ap vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the nmos
+XST1N top_tp clk_pb tp vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate
+XST1P top_tp clk_p tp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the nmos
+XST2N top_tp clk_p tn vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate
+XST2P top_tp clk_pb tn vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the nmos
+XSB1N top_an clk_pb ap vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate
+XSB1P top_an clk_p ap vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the nmos
+XSB2N top_an clk_p an vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate
+XSB2P top_an clk_pb an vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the nmos
+XSU1N top_tn clk_pb tn vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate
+XSU1P top_tn clk_p tn vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the nmos
+XSU2N top_tn clk_p tp vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate
+XSU2P top_tn clk_pb tp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the nmos
 
 * SAMPLING CAPACITORS
-XCAP inp top_ap cap_cmim w=12u l=12u ; 216 fF, area for about 0.1 % ratio mismatch against XCTP
-XCTP inp top_tp cap_cmim w=12u l=12u ; equal to XCAP so the threshold is exactly tp - tn
-XCAN inn top_an cap_cmim w=12u l=12u ; mirror of XCAP
-XCTN inn top_tn cap_cmim w=12u l=12u ; mirror of XCTP
+* The preamplifier removes the transistor offsets, so the ratio of XCAP to XCTP (and of XCAN
+* to XCTN) is what is left. It sets the threshold to (tp - tn) times that ratio.
+XCAP inp top_ap cap_cmim w=18u l=18u ; 486 fF, 324 um2 for about 0.08 % ratio mismatch against XCTP
+XCTP inp top_tp cap_cmim w=18u l=18u ; equal to XCAP so the threshold is exactly tp - tn
+XCAN inn top_an cap_cmim w=18u l=18u ; mirror of XCAP
+XCTN inn top_tn cap_cmim w=18u l=18u ; mirror of XCTP
 
 * MATCHING CAPACITORS
 * Each side also holds one capacitor on each input that its switched pair leaves free, through
-* an always-on gate of the same size. In a decision inp and inn then see the same four sources
-* through the same switches, so the latch kickback splits equally and stays common mode.
-XCXP inp hold_an cap_cmim w=12u l=12u ; same as XCAP, static on an
-XCDP inp hold_tp cap_cmim w=12u l=12u ; same as XCTP, static on tp
-XCXN inn hold_ap cap_cmim w=12u l=12u ; same as XCAN, static on ap
-XCDN inn hold_tn cap_cmim w=12u l=12u ; same as XCTN, static on tn
-XSH1N hold_an vdd an vss sg13_lv_nmos w=2u l=0.13u ng=1 ; always-on copy of the sampling gate
-XSH1P hold_an vss an vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; always-on copy
-XSH2N hold_tp vdd tp vss sg13_lv_nmos w=2u l=0.13u ng=1 ; always-on copy
-XSH2P hold_tp vss tp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; always-on copy
-XSH3N hold_ap vdd ap vss sg13_lv_nmos w=2u l=0.13u ng=1 ; always-on copy
-XSH3P hold_ap vss ap vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; always-on copy
-XSH4N hold_tn vdd tn vss sg13_lv_nmos w=2u l=0.13u ng=1 ; always-on copy
-XSH4P hold_tn vss tn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; always-on copy
+* an always-on gate of the same size. After the reset opens, inp and inn then see the same four
+* sources, so later input movement and kickback stay common mode.
+XCXP inp hold_an cap_cmim w=18u l=18u ; same as XCAP, static on an
+XCDP inp hold_tp cap_cmim w=18u l=18u ; same as XCTP, static on tp
+XCXN inn hold_ap cap_cmim w=18u l=18u ; same as XCAN, static on ap
+XCDN inn hold_tn cap_cmim w=18u l=18u ; same as XCTN, static on tn
+XSH1N hold_an vdd an vss sg13_lv_nmos w=4u l=0.13u ng=2 ; always-on copy of the sampling gate
+XSH1P hold_an vss an vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; always-on copy
+XSH2N hold_tp vdd tp vss sg13_lv_nmos w=4u l=0.13u ng=2 ; always-on copy
+XSH2P hold_tp vss tp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; always-on copy
+XSH3N hold_ap vdd ap vss sg13_lv_nmos w=4u l=0.13u ng=2 ; always-on copy
+XSH3P hold_ap vss ap vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; always-on copy
+XSH4N hold_tn vdd tn vss sg13_lv_nmos w=4u l=0.13u ng=2 ; always-on copy
+XSH4P hold_tn vss tn vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; always-on copy
 
 * INPUT RESET
-XMR1 inp clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small reset switch, its charge lands equally on both sides
-XMR2 inn clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; matched to MR1
+* inp and inn rest on tp, which puts the nmos preamplifier pair near 0.56 V with a DC path.
+XMR1N inp clk_n tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, its charge lands equally on both sides
+XMR1P inp rst_p tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pmos half, the nmos alone is weak at 0.56 V and 1.08 V
+XMR2N inn clk_n tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched to MR1N
+XMR2P inn rst_p tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; matched to MR1P
+
+* PREAMPLIFIER BIAS
+XRB vdd bias_n vss rppd w=0.5u l=285u ; about 150 kohm, 5 uA, tracks the load resistors over corners
+XMB bias_n bias_n vss vss sg13_lv_nmos w=5u l=1u ng=1 ; mirror reference, L 1u for matching
+
+* PREAMPLIFIER STAGE 1
+* Both stages stay biased while clk is low, and their output offsets are stored on the
+* coupling capacitors behind them. Each stage gives a gain of about 8 at tt.
+XMT1 tail1 bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2 ; twice the reference, 10 uA
+XMA1 amp1_n inp tail1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ; near weak inversion for gm/I about 20
+XMA2 amp1_p inn tail1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ; matched to MA1
+XRA1 vdd amp1_n vss rppd w=0.5u l=190u ; about 100 kohm, 0.5 V drop at 5 uA
+XRA2 vdd amp1_p vss rppd w=0.5u l=190u ; matched to RA1
+
+* COUPLING TO STAGE 2
+XCC1P amp1_p mid_p cap_cmim w=10u l=10u ; 150 fF, four times the stage 2 gate
+XCC1N amp1_n mid_n cap_cmim w=10u l=10u ; matched to CC1P
+XMR3N mid_p clk_n tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; stores the stage 1 offset
+XMR3P mid_p rst_p tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pmos half
+XMR4N mid_n clk_n tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched to MR3N
+XMR4P mid_n rst_p tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; matched to MR3P
+
+* PREAMPLIFIER STAGE 2
+XMT2 tail2 bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2 ; twice the reference, 10 uA
+XMA3 amp2_n mid_p tail2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ; same as stage 1
+XMA4 amp2_p mid_n tail2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ; matched to MA3
+XRA3 vdd amp2_n vss rppd w=0.5u l=190u ; about 100 kohm
+XRA4 vdd amp2_p vss rppd w=0.5u l=190u ; matched to RA3
+
+* COUPLING TO THE LATCH
+* The latch inputs rest on vss, where its pmos pair works. A strong decision drives one of
+* them a few hundred mV below vss until the reset closes again.
+XCC2P amp2_p lat_p cap_cmim w=11.5u l=11.5u ; 200 fF, four times the latch gate
+XCC2N amp2_n lat_n cap_cmim w=11.5u l=11.5u ; matched to CC2P
+XMR5 lat_p clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; stores the stage 2 offset
+XMR6 lat_n clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched to MR5
 
 * STRONGARM LATCH
-* The tail turns on at the rising edge while the resets still hold x1, x2, out_a and out_b,
-* so the channel charge of M1 and M2 lands on inp and inn during settling, not at the decision.
+* The tail turns on at the swap while the resets still hold x1, x2, out_a and out_b,
+* so the channel charge of M1 and M2 is drawn before the decision.
 XMT tail clk_pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; weak tail, L 0.5u keeps the current low while the resets hold
-XM1 x1 inp tail vdd sg13_lv_pmos w=16u l=1u ng=4 ; pmos pair works with its gates near vss, 16 um2 for about 0.8 mV offset
-XM2 x2 inn tail vdd sg13_lv_pmos w=16u l=1u ng=4 ; matched to M1
+XM1 x1 lat_p tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; its offset is divided by the preamplifier gain, sized for a light load on CC2P
+XM2 x2 lat_n tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; matched to M1
 XM3 out_a out_b x1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; cross-coupled pmos, L 0.5u for matching
 XM4 out_b out_a x2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; matched to M3
 XM5 out_a out_b vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; cross-coupled nmos, L 0.5u for matching
 XM6 out_b out_a vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; matched to M5
 XME1 x1 fire_b x2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; equalizes x1 and x2, whose resets carry the pair current before firing
 XME2 out_a fire_b out_b vss sg13_lv_nmos w=1u l=0.13u ng=1 ; equalizes the outputs
-XMR3 out_a fire_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; reset to vss, wide for a small drop with the pair current on
-XMR4 out_b fire_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matched to MR3
-XMR5 x1 fire_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clears the internal node, wide for a small drop
-XMR6 x2 fire_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matched to MR5
+XMR7 out_a fire_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; reset to vss, wide for a small drop with the pair current on
+XMR8 out_b fire_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matched to MR7
+XMR9 x1 fire_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clears the internal node, wide for a small drop
+XMR10 x2 fire_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matched to MR9
 
 * LATCH OUTPUT BUFFERS
 * Both inverters sit high in reset, so each latch output sees the same load whatever the last

@@ -4,4 +4,4 @@ With nominal devices cal_cmp decides every step of ±2 mV around the threshold c
 
 The pmos input pair alone (16 µm by 1 µm) should give about 0.8 mV at the latch. The rest comes from the latch devices and the switches, which all take part in the decision because there is no gain ahead of the latch. Lengthening the cross-coupled devices to 0.5 µm and adding equalizers across x1, x2 and across the outputs fixed one seed, but not the others.
 
-This is still open. The next step is a clocked preamp between the sampling network and the latch, enabled only while clk is high, so that its gain divides the latch and switch mismatch and its outputs keep the kickback away from inp and inn.
+The fix is a two-stage preamplifier between the sampling network and the latch, biased all the time and storing its own output offset while clk is low (`cal_cmp-preamp-offset-storage.md`).

@@ -6,7 +6,7 @@ The calibration comparator is clocked only in the second half of the hold period
 
 With the matching capacitors on both latch inputs, every input's value after the swap enters inp and inn alike, so
 
-inp - inn = 2C/(4C + Cg) · [(ap - an) - (tp - tn)] at the instant of the swap.
+inp - inn = 2C/(4C + Cg) · [(ap - an) - (tp - tn)] at the instant the input resets open, about 1 ns before the swap.
 
 What the integrator does afterwards only moves the common mode. The swap instant therefore sets the comparison, and it must come after OTA1 has caught up with the ramp.
 
@@ -26,4 +26,4 @@ The bench clocks cal_cmp for half a period in three, as the gate does in the sea
 
 ## Offset over mismatch
 
-Still open. With nominal devices the calcmp testbench makes no wrong decision and puts the trip point at -0.04 mV (tt), -0.65 mV (ss_cold) and -0.09 mV (ff_hot) from the threshold, drawing 0.7 to 1.3 µA. The mismatch samples were not run on this version. Over mismatch the comparator has no gain ahead of its latch, and the sampling network passes only 0.44 of the input difference, so the latch and switch mismatch reaches the input at several mV (`cal_cmp-mismatch-offset.md`). A clocked preamplifier with offset storage ahead of the latch is the next step. It must start from a defined state like the SR latch above.
+The first version had no gain ahead of its latch and missed the offset budget over mismatch (`cal_cmp-mismatch-offset.md`). It now has a two-stage preamplifier with offset storage (`cal_cmp-preamp-offset-storage.md`). Each of its storage nodes is reset while clk is low, so it also starts from a defined state at power-up. Its input and stage resets open on the first two inverters after clk, and the swap follows about 1 ns later.

@@ -1,0 +1,66 @@
+# cal_cmp: preamplifier with output offset storage
+
+cal_cmp now has two resistor-loaded NMOS gain stages between the sampling network and the StrongARM latch. Each stage stores its output offset on the coupling capacitors behind it while clk is low, so the latch, the switches and the preamplifier itself no longer set the trip point. What is left is the ratio of the sampling capacitors. The ports are unchanged.
+
+## Cause
+
+The first version fed the sampling network straight into the latch. The network passes only 0.44 of the input difference, and the pmos pair alone (16 µm by 1 µm, 2.2 mV·µm in the kit) gives about 0.8 mV of differential offset at the latch, which is about 1.8 mV at the input. The latch and switch devices add more. In `signoff sim signoff/dogla.toml calcmp --corner tt -j 2 --out build/work/calcmp-base-tt` (schematic) every mismatch sample made 4 wrong decisions, the trip points that were found lay at 2.2 to 7.4 mV, and sample 7 stopped on 'timestep too small' at 6.59 µs.
+
+## Circuit
+
+| Stage | Devices | Operating point (tt) |
+|-------|---------|----------------------|
+| Input reset | transmission gates from inp, inn to tp | 0.56 V |
+| Stage 1 | nmos pair 8u/0.5u, 100 kΩ rppd loads, 10 µA tail | gain about 8 |
+| Coupling 1 | 150 fF to mid_p, mid_n, reset to tp | |
+| Stage 2 | same as stage 1 | gain about 7 |
+| Coupling 2 | 200 fF to lat_p, lat_n, reset to vss | |
+| Latch | StrongARM with a pmos pair of 8u/0.5u | |
+| Bias | 150 kΩ rppd into an nmos diode, 5 µA | |
+
+The loads and the bias resistor are both rppd, so the drop across a load follows vdd minus a gate-source voltage and the stage outputs sit near 0.62 V at tt and 0.66 V at ss_cold. A ±2 mV step gives 1.0 mV at inp and inn and about 38 mV at the latch inputs at tt.
+
+The inputs rest on tp rather than vss, because the nmos pair needs about 0.56 V on its gates. At 1.08 V an nmos switch alone is too weak at that level, so the resets are transmission gates. Their pmos halves turn off only near the top of their gate edge, so the swap waits for a long-channel inverter (about 1 ns) after the resets have opened.
+
+Both stages stay biased while clk is low, since that is when the offsets are stored. The cell draws about 31 µA at tt in the calcmp testbench, where the first version drew 0.7 to 1.3 µA.
+
+With the matching capacitors the difference at the latch is fixed when the input resets open, and every later movement of ap, an, tp and tn is common to both sides. A strong decision drives one latch input a few hundred mV below vss (-0.36 V with ap - an at -0.6 V) until its reset closes again in the next low phase.
+
+## Sampling capacitors
+
+The capacitors went from 12 µm to 18 µm squares (216 fF to 486 fF). The kit gives cap_cmim 1 % over the square root of its area in µm², so the threshold tp - tn moves with the ratio of the capacitors by about 0.056 % at 324 µm², which is 0.27 mV in sigma. The larger tops needed wider switches at ss_cold (`cal_cmp-top-plate-settling.md`).
+
+## Results
+
+All figures are from the schematic.
+
+| Run | Corner | Wrong decisions | Trip point (mV) |
+|-----|--------|-----------------|-----------------|
+| build/work/calcmp-v2-tt | tt nominal | 0 | -0.04 |
+| build/work/calcmp-v2-tt | tt, 8 mismatch samples | 0 in every sample | -0.46 to +0.40 |
+
+The eight samples give -0.46, +0.35, -0.46, -0.46, -0.20, +0.40, +0.04 and -0.02 mV (sigma 0.35 mV). Three samples stop the bisection at exactly the same value, which we have not explained. The supply current is 30.4 to 31.4 µA over the samples.
+
+| build/work/calcmp-v2-corners | ss_cold nominal | 0 | -0.54 |
+| build/work/calcmp-v2-corners | ff_hot nominal | 0 | -0.20 |
+
+The same ss_cold run went on into mismatch samples (no row asks for them). Samples 1 and 2 gave -0.45 and +0.84 mV, and sample 3 made 4 wrong decisions with its trip point at -2.82 mV. The remaining samples were stopped unfinished. We have not looked into sample 3.
+
+## Start-up search and whole loop
+
+| Run | Result |
+|-----|--------|
+| build/work/calcmp-loop-tt | runs to its end, calibration done at 26.2 µs, gain error -0.014 dB (main_tt met), 1 skipped pulse in 99 periods, idd 0.535 mA |
+| build/work/calcmp-cal-tt | tt nominal runs to its end, code 15, tau error -1.38 % |
+| build/work/calcmp-cal-ffhot | ff_hot nominal runs to its end, code 28, tau error -1.95 %, code margin 3 |
+| build/work/calcmp-cal-sscold-mc | ss_cold nominal runs to its end, code 4, tau error -4.03 % (tau missed) |
+| build/work/calcmp-cal-sscold-mc | ss_cold samples 1, 2, 3, 6, 7 and 8: codes 5, 5, 4, 4, 4 and 4, tau error -2.99, -1.47, -2.80, -3.23, -4.87 and -3.84 % |
+| build/work/calcmp-cal-sscold-mc | ss_cold samples 4 and 5 stop on 'timestep too small' at 24.33 µs and 9.31 µs |
+
+The skipped pulse is the one already listed under no_skip with the earlier comparator, and idd rose by the 30 µA of the preamplifier.
+
+The ss_cold search now ends one code lower than the 40-unit fixed part would lead us to expect, so every time constant sits 1.5 to 2.5 % lower. The offset at ss_cold (-0.54 mV, about a twentieth of a code) is too small to explain this. We suspect the load on the integrator 1 outputs, which grew from two 216 fF to two 486 fF capacitors. That slows OTA1 and raises τ1 against τ2 and τ3, so a search that trims integrator 1 leaves the other two low. This has not been shown. The next step is to run the cal deck at ss_cold with 12 µm sampling capacitors, and with the comparator without a preamplifier in the same tree, and then to check the mismatch offset again. The kit figure above gives about 0.41 mV in sigma for 216 fF.
+
+The two stops at 9.31 µs and 24.33 µs were not examined. 9.31 µs is the rising clk edge at which an offset run with the earlier comparator also stopped (signoff/pending).
+
+The planted fault (threshold switches XST1 and XST2 swapped) still applies and is caught. In a scratch copy of the tree with the patch applied, `signoff sim signoff/dogla.toml calcmp --corner tt --samples 0` (/tmp/calcmp/faulttree/build/work/calcmp-fault-tt) gave 4 wrong decisions.
