@@ -22,14 +22,14 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 | int1_core | sp sn outp outn vcm ib rst b0 b1 b2 b3 b4 vdd vss | ota_int, both cap_trim sides and the reset switches of the first integrator |
 | ota_lp | inp inn outp outn vcm ib vdd vss | single-stage folded-cascode fully differential OTA of the summing low-pass, CMFB on two degenerated sense pairs that draw no current from the outputs |
 | cmp_ct | ap an bp bn rst q qb ib vdd vss | continuous-time comparator summing v2 and v3 on two matched pairs, with an output latch held at q low while rst is high |
-| cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a latch |
+| cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a two-stage preamplifier with output offset storage and a StrongARM latch |
 | sum_net | x xb mid out pvdd sp sn cal drive runb vref vdd vss | rppd summing network with T-switches, Rcm and its vdd/vss foot, and the Rcal branches |
 | lvl_shift | in out outb vdd pvdd vss | cross-coupled hv level shifter that defaults to out low while vdd is absent |
 | gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en |
 | hbridge | gp gn out pvdd vss | sg13_hv PMOS and NMOS power devices |
 | in_replica | in x xb pvdd vss | small hv inverters that make x and xb on the rail |
 
-`sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. integ2 and lpf carry three and five units more than integrator 1 on each side, because OTA1's finite bandwidth on its noise gain of 5.8 makes τ1 run 5 to 7 % above R·C (`doc/notes/integ1-bandwidth-tau.md`). The levels `integ1`, `integ2`, `lpf`, `loop_filter` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, and estimated wire loads.
+`sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. integ2 and lpf carry three and five units more than integrator 1 on each side, because OTA1's finite bandwidth on its noise gain of 5.8 makes τ1 run 5 to 7 % above R·C (`doc/notes/integ1-bandwidth-tau.md`). The levels `integ1`, `integ2`, `lpf`, `loop_filter` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, the pad and ESD diodes at `out`, and estimated wire loads.
 
 `ota_lp` is a single-stage folded cascode, as the specification asks. R3f stays equal to R and K2 = gm/(gm + Gin) is accepted at about 0.97 with gm of 0.75 to 1.08 mS, while the pole stays within 0.25 % of R3f·C3 because the output conductance is below 1 µS (`doc/notes/ota_lp-single-stage.md`). The OTA draws about 129 µA at tt. The two-stage version of the first cut is described in `doc/notes/ota_lp-loop-gain.md`.
 
@@ -37,48 +37,54 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from the `.ci/run` of this tree on a clean clone (`signoff run`), unless a row names another run. The first-integrator core is drawn and extracted (capacitance only) in every bench. Everything else is schematic. A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit ff68ef8 on a clean clone (`signoff run`, 67 minutes on 8 cores), unless a row names another run. The commits after it change only the planted calibration-comparator fault, the pending list and the documents. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.012 dB | - | - |
-| no_skip | skipped pulses over 130 µs | 0 | 1 in 99 periods | - (stop at 75.0 µs) | - (stop at 72.4 µs) |
-| idd | VDD current over the window | 0.8 mA | 0.505 mA | - | - |
-| psrr | 20 kHz ripple rejection, zero input | 26 dB | 35.9 dB | - (stop at 24.94 µs) | 37.4 dB |
-| tau | worst time-constant error after the search | ±4 % | -1.38 % (code 13) | -2.03 % (code 3) | -1.64 % (code 26) |
-| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -4.88 to +2.42 % (codes 2 to 4) | |
-| tau_uncal | error at the middle code | reported | +5.3 % | | |
-| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -8.3 to +0.9 mV (5 of 8; 3 stop) | |
-| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 68.9°, 55.1° | 88.3 dB, 73.4°, 60.8° | 80.3 dB, 66.4°, 51.2° |
-| ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.5°, 70.2° | 79.0°, 76.8° | 76.6°, 61.6° |
+| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.014 dB | | |
+| no_skip | skipped pulses over 130 µs | 0 | 0 in 99 periods | - (stop at 29.96 µs) | - (stop at 81.5 µs) |
+| idd | VDD current over the window | 0.8 mA | 0.535 mA | | |
+| psrr | 20 kHz ripple rejection, zero input | 26 dB | 35.9 dB | 32.2 dB | 37.7 dB |
+| tau | worst time-constant error after the search | ±4 % | -1.38 % (code 15) | -4.03 % (code 4) | -1.95 % (code 28) |
+| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -4.87 to -1.47 % (6 of 8, codes 4 and 5; 2 stop) | |
+| tau_uncal | error at the middle code | reported | +1.9 % | +23.2 % | -16.5 % |
+| cal_code_margin | distance of the code to the nearer end | 3 codes | 15 | 4 | 3 |
+| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -10.2 to +0.9 mV (6 of 8; 2 stop) | |
+| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 69.2°, 55.1° | 88.3 dB, 73.6°, 60.8° | 80.3 dB, 66.7°, 51.2° |
+| ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 72.4°, 63.0° | 78.4°, 68.5° | 67.9°, 58.9° |
+| ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.6°, 70.4° | 79.1°, 77.0° | 76.7°, 61.8° |
 | calcmp_decisions | wrong calibration-comparator decisions, nominal | 0 | 0 | 0 | 0 |
-| calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | 2.8 to 7.4 mV where found, wrong decisions in every sample | | |
-| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.47 V, 5.5 µA | 1.35 V, 1.6 µA | 1.55 V, 7.1 µA |
-| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | - (stop at 72.4 µs, as the loop run) |
+| calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | -0.46 to +0.40 mV | | |
+| nopower_lv, nopower_load | lv node peak and load current, pvdd up and vdd absent | 1.65 V, 1 mA | 10 mV, 10 µA | 8 mV, 8.6 µA | 13 mV, 12 µA |
+| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | - (stop at 24.94 µs) | 1.48 V, 1.6 µA | - (stop at 17.15 µs) |
+| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | 1.84 V (XMK3N of cal_cmp) |
+| stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | 3.95 V, 4.44 V, 4.50 V |
 
-The ota1 rows come from `ota1_ac` on the extracted core and the ota3 rows from `ota3_ac` on the schematic (`signoff sim` on the same tree), and calcmp_decisions from `signoff sim ... calcmp`. The nopower bench at tt gave 10 mV on the lv switch nodes and 10 µA of load current, and the bias start-up 0.83 µs, in `signoff sim` on this tree. The crossings of `doc/crossings.md` hold the OTA2 margins at four more corners.
+The bias start-up took 0.83, 0.08 and 1.39 µs at the three corners. A scratch vdd-first run of the same tree without the output pad ran to its end at tt and ff_hot and gave 1.64 and 1.84 V (`doc/notes/cal_cmp-preamp-offset-storage.md`). The crossings of `doc/crossings.md` hold the OTA margins at four more corners.
 
 The crossings of supply, temperature and passives are recorded in `doc/crossings.md`.
 
 ### The drawn core
 
-`signoff run signoff/int1_core.toml` ends in SIGNOFF PASS: zero DRC errors, LVS matched on 233 devices and 14 ports, 3468 fF of extracted wiring capacitance, and an open-loop gain of 86.3 dB at tt, 88.3 dB at ss_cold and 80.3 dB at ff_hot on the extracted core (`core_ac`). The cell is 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
+`signoff run signoff/int1_core.toml` on this tree ends in SIGNOFF PASS (run on its own, since make stops after the dogla configuration fails): zero DRC errors, LVS matched on 229 devices and 14 ports, 3470 fF of extracted wiring capacitance, and an open-loop gain of 86.3 dB at tt, 88.3 dB at ss_cold and 80.3 dB at ff_hot on the extracted core (`core_ac`). The cell is 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
 
 ## Run times
 
 ngspice runs at reltol 1e-4 with gear integration. Every looser setting that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints its own CPU time with `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums them by bench at the end of CI.
 
-| bench | runs | CPU minutes each, measured in the clean-clone run |
-| --- | --- | --- |
-| loop | 3 | 25 at ff_hot and 27.5 at ss_cold to their stops, about 55 at tt |
-| ripple | 3 | 3.7 at ss_cold to its stop, about 45 at tt and ff_hot |
-| offset | 8 | about 19 for each sample that finishes |
-| stress | 1 | about 25 to the stop of the loop at ff_hot |
-| cal | 11 | about 3 |
-| vddfirst | 3 | about 2 |
-| short benches and int1_core | 30 | under 1 each |
+| bench | runs | CPU minutes, sum | longest run, minutes |
+| --- | --- | --- | --- |
+| ripple | 3 | 137.9 | 48.7 |
+| loop | 3 | 83.1 | 56.3 (tt; ss_cold and ff_hot stopped) |
+| offset | 8 | 81.6 | 14.6 |
+| cal | 11 | 38.3 | 4.4 |
+| stress | 1 | 25.7 | 25.7 |
+| vddfirst | 3 | 7.6 | 3.3 |
+| calcmp | 14 | 3.2 | 0.4 |
+| nopower, noise, bias, OTA benches | 18 | 1.8 | 0.5 |
+| all | 61 | 379.4 | |
 
-The runs of `.ci/run` share the machine's cores, and "Total analysis time" of ngspice grows when more runs than cores are active, so these figures lie above the cost on an idle core. Summed, CI costs about 300 CPU-minutes against the 180 of the plan, and the longest run sets its wall time at close to an hour on 8 cores against 30 minutes. Both stay listed in `signoff/pending` (ci_budget).
+The figures come from the clean-clone run above, in which the runs shared 8 cores. That run took 67 minutes wall and 419 CPU-minutes in all, against the 180 CPU-minutes and 30 minutes of the plan, and the two stopped loop runs would add roughly 90 CPU-minutes more if they ran to their end (estimated from the rate of the tt loop run). Both stay listed in `signoff/pending` (ci_budget).
 
 ## Use
 

@@ -17,4 +17,4 @@ In the whole loop that version stopped the transient with "timestep too small" a
 
 ## Open
 
-The whole loop at tt runs to its end with this comparator and meets main_tt, with the one skipped pulse that the earlier comparator also gave. The start-up search at ss_cold does not. The tau row is missed at ss_cold nominal (-4.03 %), sample 7 still gives -4.87 %, and two samples stop on 'timestep too small' (`cal_cmp-preamp-offset-storage.md`). The tau_mc row therefore stays listed in signoff/pending.
+The whole loop at tt runs to its end with this comparator and meets main_tt, with the one skipped pulse that the earlier comparator also gave. With the output pad of `hbridge-out-pad-clamp.md` added, the clean-clone sign-off run of the loop at tt gave 0 skipped pulses. The start-up search at ss_cold does not. The tau row is missed at ss_cold nominal (-4.03 %), sample 7 still gives -4.87 %, and two samples stop on 'timestep too small' (`cal_cmp-preamp-offset-storage.md`). The tau_mc row therefore stays listed in signoff/pending.

@@ -63,4 +63,8 @@ The ss_cold search now ends one code lower than the 40-unit fixed part would lea
 
 The two stops at 9.31 µs and 24.33 µs were not examined. 9.31 µs is the rising clk edge at which an offset run with the earlier comparator also stopped (signoff/pending).
 
-The planted fault (threshold switches XST1 and XST2 swapped) still applies and is caught. In a scratch copy of the tree with the patch applied, `signoff sim signoff/dogla.toml calcmp --corner tt --samples 0` (/tmp/calcmp/faulttree/build/work/calcmp-fault-tt) gave 4 wrong decisions.
+The earlier planted fault (threshold switches XST1 and XST2 swapped) gave 4 wrong decisions at tt and ff_hot in the clean-clone sign-off run, but its calcmp run at ss_cold stopped on 'timestep too small' at 10.5 µs, so the fault was not counted as caught. The planted fault is now XSU2 tied to tn instead of tp (`tests/faults/cal_cmp_threshold_net.patch`). In a scratch copy of the tree with it applied, `signoff sim signoff/dogla.toml calcmp --corner tt,ss_cold,ff_hot --samples 0` gave 4 wrong decisions at each corner and ran to its end. A second candidate slip, XST2 tied to tp, stopped at ss_cold (2.70 µs) in the same scratch test.
+
+## Device voltage in the vdd-first run
+
+The long-channel swap inverter overstresses its NMOS. A vdd-first run at ff_hot of this comparator in a copy of the tree without the output pad (`signoff sim signoff/dogla.toml vddfirst --corner tt,ff_hot`, `build/work/nopad-vddfirst`, schematic) gave 1.84 V across drain and source of XMK3N, over the 1.65 V rating, where the comparator without a preamplifier had peaked at 1.55 V. At tt the peak was 1.64 V. swap_n is driven only by the weak 0.5 µm by 1.5 µm inverter and carries the gates of the clk_p driver, so we suspect that the Miller charge of that driver pushes it beyond the rails. The waveform of swap_n was not examined. The likely fix is a swap delay whose output stage is strong against that gate charge, for example the long-channel inverter followed by a minimum inverter pair. It has not been drawn or run yet, and vddfirst_lv stays listed in signoff/pending.

@@ -33,3 +33,7 @@ The dead times in the driver bench are unchanged by the pad (build/work/bridge-d
 | ff_hot | 3.95 | 3.86 |
 
 The clamp does not remove the 'timestep too small' stops of the running loop. Those are described in `hbridge-loop-stop-pmos-on.md`.
+
+## The skipped pulse at tt
+
+The one skipped pulse that the loop at tt gave without the pad was no missing pulse. In build/work/calcmp-loop-tt (schematic, no pad) the rising edge of out at 116.06 µs stalled at 1.71 V, just above pvdd/2, fell back to 1.35 V and then rose to the rail, so the count saw two rising crossings in one input period. With the pad, the loop at tt gave 0 skipped pulses in build/work/bridge-loop-tt-pad and in the clean-clone sign-off run. The pad's diodes also appear as the trouble element of several search-edge stops in that run (`sim-search-edge-stops.md`, signoff/pending).
