@@ -37,7 +37,7 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from `.ci/run` of commit ff68ef8 on a clean clone (`signoff run`, 67 minutes on 8 cores), unless a row names another run. The commits after it change only the planted calibration-comparator fault, the pending list and the documents. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit ff68ef8 on a clean clone (`signoff run`, 67 minutes on 8 cores), unless a row names another run. The commits after it add a second planted calibration-comparator fault and change only the pending list and the documents besides. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |

@@ -63,7 +63,7 @@ The ss_cold search now ends one code lower than the 40-unit fixed part would lea
 
 The two stops at 9.31 µs and 24.33 µs were not examined. 9.31 µs is the rising clk edge at which an offset run with the earlier comparator also stopped (signoff/pending).
 
-The earlier planted fault (threshold switches XST1 and XST2 swapped) gave 4 wrong decisions at tt and ff_hot in the clean-clone sign-off run, but its calcmp run at ss_cold stopped on 'timestep too small' at 10.5 µs, so the fault was not counted as caught. The planted fault is now XSU2 tied to tn instead of tp (`tests/faults/cal_cmp_threshold_net.patch`). In a scratch copy of the tree with it applied, `signoff sim signoff/dogla.toml calcmp --corner tt,ss_cold,ff_hot --samples 0` gave 4 wrong decisions at each corner and ran to its end. A second candidate slip, XST2 tied to tp, stopped at ss_cold (2.70 µs) in the same scratch test.
+The earlier planted fault (threshold switches XST1 and XST2 swapped) gave 4 wrong decisions at tt and ff_hot in the clean-clone sign-off run, but its calcmp run at ss_cold stopped on 'timestep too small' at 10.5 µs, so the fault was not counted as caught. It stays entered and listed in signoff/pending. A second planted fault ties XSU2 to tn instead of tp (`tests/faults/cal_cmp_threshold_net.patch`). In a scratch copy of the tree with it applied, `signoff sim signoff/dogla.toml calcmp --corner tt,ss_cold,ff_hot --samples 0` gave 4 wrong decisions at each corner and ran to its end. A second candidate slip, XST2 tied to tp, stopped at ss_cold (2.70 µs) in the same scratch test.
 
 ## Device voltage in the vdd-first run
 
