@@ -70,7 +70,7 @@ The crossings of supply, temperature and passives are recorded in `doc/crossings
 
 ## Run times
 
-ngspice runs at reltol 1e-4 with gear integration. Every looser setting that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints its own CPU time with `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums them by bench at the end of CI.
+ngspice runs at reltol 1e-4 with gear integration and a relative pivot threshold of 0.1, which removed five of the eight stops of the earlier clean-clone run without moving a figure of the cal bench (`doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints its own CPU time with `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums them by bench at the end of CI.
 
 | bench | runs | CPU minutes, sum | longest run, minutes |
 | --- | --- | --- | --- |
