@@ -2,18 +2,14 @@
 
 * CLOCK PHASES
 * The input and preamplifier resets open on clk_n and rst_p, and the swap follows on clk_p
-* and clk_pb behind an RC delay. A reset still conducting during the swap would let part
-* of the sampled difference leak into tp. The delay is passive because a long-channel
-* inverter in its place was kicked 0.52 V past vdd by the channel charge of its own PMOS
-* at ff_hot.
+* and clk_pb behind a slow inverter. A reset still conducting during the swap would let part
+* of the sampled difference leak into tp.
 XMK1N clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
 XMK1P clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos for a mid-rail trip point
 XMK2N rst_p clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives four reset gates
 XMK2P rst_p clk_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
-XRS rst_p swap_rc vss rppd w=0.5u l=29u ; about 15 kohm
-XCS swap_rc vss cap_cmim w=8.2u l=8.2u ; about 100 fF, holds the swap back about 1 ns after the resets
-XMK3N swap_n swap_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
-XMK3P swap_n swap_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
+XMK3N swap_n rst_p vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 ; long channel, holds the swap back about 1 ns after the resets
+XMK3P swap_n rst_p vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 ; long channel
 XMK4N clk_p swap_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives eight wide switch gates
 XMK4P clk_p swap_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
 XMK5N clk_pb clk_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives eight wide switch gates

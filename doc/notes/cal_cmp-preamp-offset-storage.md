@@ -69,6 +69,8 @@ The earlier planted fault (threshold switches XST1 and XST2 swapped) gave 4 wron
 
 The long-channel swap inverter overstresses its NMOS. A vdd-first run at ff_hot of this comparator in a copy of the tree without the output pad (`signoff sim signoff/dogla.toml vddfirst --corner tt,ff_hot`, `build/work/nopad-vddfirst`, schematic) gave 1.84 V across drain and source of XMK3N, over the 1.65 V rating, where the comparator without a preamplifier had peaked at 1.55 V. At tt the peak was 1.64 V. swap_n is driven only by the weak 0.5 µm by 1.5 µm inverter and carries the gates of the clk_p driver, so we suspect that the Miller charge of that driver pushes it beyond the rails. The waveform of swap_n was not examined. The clean-clone stress run at ff_hot later showed the mechanism (schematic, the stress bench of ff68ef8). swap_n was not pushed by the clk_p driver but by the swap inverter's own input: when rst_p rises by 1.3 V in about 0.1 ns, the channel charge of the 1 µm by 1.5 µm PMOS, which is still on, is dumped into swap_n, and the weak long-channel NMOS needs about 0.3 ns to take it back. swap_n reached 1.84 V at 20.383 µs while vdd stood at 1.32 V, and -0.47 V on the opposite edge.
 
-We replaced the long-channel inverter by an RC delay ahead of a minimum inverter: rppd of about 15 kΩ (0.5 µm by 29 µm) into about 100 fF of cap_cmim, which holds the swap back by about 1 ns at every corner. The passive node cannot leave the rails, and the minimum inverter is strong against its small load. In the stress run at ff_hot of the changed tree (`signoff sim signoff/dogla.toml stress --corner ff_hot`, schematic) swap_n peaked at 1.3205 V. That run stopped on 'timestep too small' at 59.48 µs with the loop running; up to the stop, `dogla.stress` on its waveforms gave 1.644 V as the largest lv figure, now gate to bulk of the latch PMOS XM1, whose gate the decision drives below vss. calcmp with the RC delay gave 0 wrong decisions at the three corners and -0.43 to +0.79 mV over 8 samples at tt.
+We tried an RC delay ahead of a minimum inverter in place of the long-channel inverter: rppd of about 15 kΩ (0.5 µm by 29 µm) into about 100 fF of cap_cmim, which would hold the swap back by about 1 ns at every corner and cannot leave the rails. In a stress run at ff_hot of that tree (`signoff sim signoff/dogla.toml stress --corner ff_hot`, schematic) swap_n peaked at 1.3205 V. The run stopped on 'timestep too small' at 59.48 µs with the loop running; up to the stop, `dogla.stress` on its waveforms gave 1.644 V as the largest lv figure, gate to bulk of the latch PMOS XM1, whose gate the decision drives below vss. calcmp gave 0 wrong decisions at the three corners and -0.43 to +0.79 mV over 8 samples at tt.
 
-A 100 fF capacitor from each latch input to vss would have divided that dip and left more margin to 1.65 V, but with it one calcmp sample (tt, sample 7) stopped on 'timestep too small' at the firing of the latch, so we left it out.
+In the clean-clone run of that tree (commit c018497, stopped by hand after 27 minutes) the cal deck at ss_cold stopped at the first or last decision edge (9.31458 or 24.9396 µs) in the nominal run and in samples 2, 4, 6 and 7, the loop at tt stopped at 20.42 µs, and five of the eight offset samples stopped. Sample 2 of the cal deck stopped at the same time point with and without the raised pivot threshold of `sim-pivot-threshold.md`. Before the change the same decks had stopped in 2 of 9 cal runs and ended the loop at tt, so we went back to the long-channel inverter, and the overstress stays listed (cal_cmp_swap_delay). We did not find why the RC delay makes the decision edge fail.
+
+A 100 fF capacitor from each latch input to vss, tried with the RC delay, would have divided the dip below vss and left more margin to 1.65 V, but with it one calcmp sample (tt, sample 7) stopped at the firing of the latch, so we left it out as well.

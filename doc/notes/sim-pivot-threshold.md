@@ -10,7 +10,7 @@ The stop time of that deck did not move with any of these settings, one at a tim
 
 ## Reruns with a raised pivot threshold
 
-Scratch copies of the decks of the clean-clone run (`/tmp/ci/build/signoff/dogla/spec`, old cal_cmp with the long-channel swap inverter, extracted int1_core) with only the option changed:
+Scratch copies of the decks of the clean-clone run (the run folders of ff68ef8, whose cal_cmp is the present one with the long-channel swap inverter, extracted int1_core) with only the option changed:
 
 | deck | without | pivrel 1e-2 | pivrel 0.1 | other |
 | --- | --- | --- | --- | --- |
@@ -31,7 +31,7 @@ With pivrel 0.1, the cal deck at tt, ss_cold and ff_hot gave the same code, time
 ## What is left
 
 - offset sample 3 stops at 20.4268 µs with pivrel up to 0.5. That is 44 ns after a falling clk edge, the instant at which delay_p of cal_cmp starts to rise and fires the latch. In the last accepted points delay_n sits near mid-rail while delay_rc still ramps at about 25 mV/ns, and nand_n3, the floating stack node of the clear input of the SR latch, sits at -0.125 V.
-- A calcmp variant with 100 fF from each latch input to vss stopped in tt sample 7 at 5.94354 µs, again as delay_p began to rise, with any pivrel up to 1, with trap, with Sparse and with gmin 1e-10; abstol 1e-10 ended it. Replacing any single rppd of cal_cmp by an ideal resistor of the same value, or changing the bench's 1 Ω supply resistor by 0.1 %, also ended it, while removing the output load moved the stop to 21.57 µs. 42 copies of that deck at the default pivrel, with the clk series resistor changed in steps of 0.0137 %, gave one stop. We did not keep that variant.
+- A calcmp variant with an RC swap delay and 100 fF from each latch input to vss (`cal_cmp-preamp-offset-storage.md`, not kept) stopped in tt sample 7 at 5.94354 µs, again as delay_p began to rise, with any pivrel up to 1, with trap, with Sparse and with gmin 1e-10; abstol 1e-10 ended it. Replacing any single rppd of cal_cmp by an ideal resistor of the same value, or changing the bench's 1 Ω supply resistor by 0.1 %, also ended it, while removing the output load moved the stop to 21.57 µs. 42 copies of that deck at the default pivrel, with the clk series resistor changed in steps of 0.0137 %, gave one stop. We did not keep that variant.
 - The loop stops with the bridge PMOS on and cmp_ct deciding (`hbridge-loop-stop-pmos-on.md`).
 
 The common point of the first two is a slow RC ramp through two minimum inverters into the firing gates: near the trip point the pair has a gain of several hundred, and the nodes between them have time constants of picoseconds against steps of 0.4 ns. We suspect a Newton attempt that runs away there, after which the solution holds NaN. We did not find the device that first returns NaN, and we did not try a Schmitt trigger or a capacitor on delay_n, which would be the next step.
