@@ -37,7 +37,7 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from `.ci/run` of commit ff68ef8 on a clean clone (`signoff run`, 67 minutes on 8 cores), unless a row names another run. The commits after it add a second planted calibration-comparator fault and change only the pending list and the documents besides. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit e43a0f0 on a clean clone (`signoff run`, 60 minutes on 8 cores), unless a row names another run. The commits after it change only the pending list and the documents. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -46,21 +46,21 @@ The figures below come from `.ci/run` of commit ff68ef8 on a clean clone (`signo
 | idd | VDD current over the window | 0.8 mA | 0.535 mA | | |
 | psrr | 20 kHz ripple rejection, zero input | 26 dB | 35.9 dB | 32.2 dB | 37.7 dB |
 | tau | worst time-constant error after the search | ±4 % | -1.38 % (code 15) | -4.03 % (code 4) | -1.95 % (code 28) |
-| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -4.87 to -1.47 % (6 of 8, codes 4 and 5; 2 stop) | |
+| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -4.87 to -1.47 % (7 of 8, codes 4 and 5; sample 3 stops) | |
 | tau_uncal | error at the middle code | reported | +1.9 % | +23.2 % | -16.5 % |
 | cal_code_margin | distance of the code to the nearer end | 3 codes | 15 | 4 | 3 |
-| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -10.2 to +0.9 mV (6 of 8; 2 stop) | |
+| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -10.2 to +0.9 mV (7 of 8; sample 3 stops) | |
 | ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 69.2°, 55.1° | 88.3 dB, 73.6°, 60.8° | 80.3 dB, 66.7°, 51.2° |
 | ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 72.4°, 63.0° | 78.4°, 68.5° | 67.9°, 58.9° |
 | ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.6°, 70.4° | 79.1°, 77.0° | 76.7°, 61.8° |
 | calcmp_decisions | wrong calibration-comparator decisions, nominal | 0 | 0 | 0 | 0 |
 | calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | -0.46 to +0.40 mV | | |
 | nopower_lv, nopower_load | lv node peak and load current, pvdd up and vdd absent | 1.65 V, 1 mA | 10 mV, 10 µA | 8 mV, 8.6 µA | 13 mV, 12 µA |
-| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | - (stop at 24.94 µs) | 1.48 V, 1.6 µA | - (stop at 17.15 µs) |
+| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.64 V, 5.5 µA | 1.48 V, 1.6 µA | 1.84 V (XMK3N of cal_cmp), 7.1 µA |
 | stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | 1.84 V (XMK3N of cal_cmp) |
 | stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | 3.95 V, 4.44 V, 4.50 V |
 
-The bias start-up took 0.83, 0.08 and 1.39 µs at the three corners. A scratch vdd-first run of the same tree without the output pad ran to its end at tt and ff_hot and gave 1.64 and 1.84 V (`doc/notes/cal_cmp-preamp-offset-storage.md`). The crossings of `doc/crossings.md` hold the OTA margins at four more corners.
+The bias start-up took 0.83, 0.08 and 1.39 µs at the three corners. The cal, offset and vddfirst decks raise ngspice's pivot threshold, which let the vdd-first runs at tt and ff_hot and cal samples 4 and 5 run to their end (`doc/notes/sim-pivot-threshold.md`). The crossings of `doc/crossings.md` hold the OTA margins at four more corners.
 
 The crossings of supply, temperature and passives are recorded in `doc/crossings.md`.
 
@@ -70,21 +70,21 @@ The crossings of supply, temperature and passives are recorded in `doc/crossings
 
 ## Run times
 
-ngspice runs at reltol 1e-4 with gear integration and a relative pivot threshold of 0.1, which removed five of the eight stops of the earlier clean-clone run without moving a figure of the cal bench (`doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints its own CPU time with `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums them by bench at the end of CI.
+ngspice runs at reltol 1e-4 with gear integration. The cal, offset and vddfirst decks raise the relative pivot threshold to 0.1, which removed five of the eight stops of the earlier clean-clone run, all in the search, without moving a figure of the cal bench (`doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints its own CPU time with `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums them by bench at the end of CI.
 
 | bench | runs | CPU minutes, sum | longest run, minutes |
 | --- | --- | --- | --- |
-| ripple | 3 | 137.9 | 48.7 |
-| loop | 3 | 83.1 | 56.3 (tt; ss_cold and ff_hot stopped) |
-| offset | 8 | 81.6 | 14.6 |
-| cal | 11 | 38.3 | 4.4 |
-| stress | 1 | 25.7 | 25.7 |
-| vddfirst | 3 | 7.6 | 3.3 |
-| calcmp | 14 | 3.2 | 0.4 |
-| nopower, noise, bias, OTA benches | 18 | 1.8 | 0.5 |
-| all | 61 | 379.4 | |
+| ripple | 3 | 116.9 | 41.2 |
+| offset | 8 | 84.9 | 12.4 |
+| loop | 3 | 71.4 | 47.4 (tt; ss_cold and ff_hot stopped) |
+| cal | 11 | 33.0 | 3.4 |
+| stress | 1 | 19.4 | 19.4 |
+| vddfirst | 3 | 7.2 | 2.5 |
+| calcmp | 17 | 3.3 | 0.2 |
+| nopower, noise, bias, OTA benches | 18 | 1.3 | 0.3 |
+| all | 64 | 337.5 | |
 
-The figures come from the clean-clone run above, in which the runs shared 8 cores. That run took 67 minutes wall and 419 CPU-minutes in all, against the 180 CPU-minutes and 30 minutes of the plan, and the two stopped loop runs would add roughly 90 CPU-minutes more if they ran to their end (estimated from the rate of the tt loop run). Both stay listed in `signoff/pending` (ci_budget).
+The figures come from the clean-clone run above, in which the runs shared 8 cores. That run took 60 minutes wall and 382 CPU-minutes in all, against the 180 CPU-minutes and 30 minutes of the plan, and the two stopped loop runs would add roughly 70 CPU-minutes more if they ran to their end (estimated from the rate of the tt loop run). Both stay listed in `signoff/pending` (ci_budget).
 
 ## Use
 

@@ -1,6 +1,6 @@
 # Stops that leave NaN in the solution, and the pivot threshold
 
-We now run ngspice with a relative pivot threshold of 0.1 (`pivrel=0.1` in `signoff/dogla.toml`, default 1e-3). It removed five of the eight stops of the clean-clone run of ff68ef8 in scratch reruns of their decks, and it left every figure of the cal bench unchanged to five or six digits. Three kinds of stop remain.
+The cal, offset and vddfirst decks now run ngspice with a relative pivot threshold of 0.1 (`.options pivrel=0.1`, default 1e-3). In scratch reruns of the decks of the clean-clone run of ff68ef8 it removed five of the eight stops, all of them in the search, and it left every figure of the cal bench unchanged to five or six digits. In the running loop it only moved the stops, so the loop, ripple and stress decks keep the default. Three kinds of stop remain.
 
 ## What a stop leaves behind
 
@@ -27,6 +27,10 @@ Scratch copies of the decks of the clean-clone run (the run folders of ff68ef8, 
 abstol 1e-10 also removed four of these stops, but it created new ones in decks that had ended (cal ss_cold nominal, and offset sample 3 and 7 moved to other stops), so we did not keep it. pivrel 1 took offset sample 3 past 20.43 µs, but it made the cal deck about three times slower, so we did not keep it either.
 
 With pivrel 0.1, the cal deck at tt, ss_cold and ff_hot gave the same code, time constants, K2 and switch figures as the clean-clone run, equal to five or six significant digits (tau_err_pct -1.38111 against -1.3811 at tt, -4.03358 at ss_cold in both). Its CPU time stayed within the spread of a loaded machine (211, 237 and 228 s against 217, 202 and 209 s).
+
+## The raised threshold in every deck
+
+We then ran the clean-clone CI with pivrel 0.1 in the options of every deck (commit 008df32, stopped by hand after 20 minutes). The five offset samples that ended in both runs gave the same offset within 6 µV (sample 1: 0.8717 against 0.8668 mV, sample 6: -10.2192 against -10.2246 mV), and cal at tt gave the same figures. But the running loop stopped in more places than before: the loop at ff_hot at 29.94 µs instead of 81.52 µs, the ripple run at ss_cold at 37.49 µs and at ff_hot at 59.63 µs, where both had ended before, and the loop at ss_cold at 33.84 µs. Offset sample 3 stopped at 20.4268 µs as before. We therefore set the option in the three decks whose stops it removed and not in the loop, ripple and stress decks.
 
 ## What is left
 

@@ -26,3 +26,7 @@ The ripple run at ss_cold now stops 8.6 us after the hand-over, and a scratch co
 ## Not run
 
 The loop testbench at tt was not run, because no circuit was changed. The offset testbench was not run through `signoff sim` with its samples, and the ripple run at ss_cold has no figure past its stop.
+
+## Later runs
+
+The dumps of `sim-pivot-threshold.md` show that these stops leave NaN in the whole solution. The cal, offset and vddfirst decks now raise the pivot threshold, which ended most of the stops in the search.
