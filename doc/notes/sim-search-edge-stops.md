@@ -29,4 +29,4 @@ The loop testbench at tt was not run, because no circuit was changed. The offset
 
 ## Later runs
 
-The dumps of `sim-pivot-threshold.md` show that these stops leave NaN in the whole solution. The cal, offset and vddfirst decks now raise the pivot threshold, which ended most of the stops in the search.
+The two stops dumped in `sim-pivot-threshold.md` left NaN in the whole solution. The cal, offset and vddfirst decks now raise the pivot threshold, which ended most of the stops in the search.
