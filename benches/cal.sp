@@ -5,10 +5,7 @@ Dogla start-up search and the three filter time constants, after the search and 
 .include "$ROOT/circuits/loop_filter.spice"
 
 * SOLVER
-* A pivot threshold of 0.1 ends the runs that stopped with NaN in the solution at the
-* decision edges of the search. The loop, ripple and stress decks keep the default, where
-* it only moved the stops of the running loop (doc/notes/sim-pivot-threshold.md).
-.options pivrel=0.1
+.include "$ROOT/benches/search_solver.inc"
 
 * SUPPLIES
 Vvdd vdd_src 0 pwl(0 0 2u {vdd})

@@ -7,10 +7,7 @@ Dogla with vdd up and the half-bridge rail absent
 .include "$ROOT/build/stimuli/pwm_m08.inc"
 
 * SOLVER
-* A pivot threshold of 0.1 ends the runs that stopped with NaN in the solution at the
-* decision edges of the search. The loop, ripple and stress decks keep the default, where
-* it only moved the stops of the running loop (doc/notes/sim-pivot-threshold.md).
-.options pivrel=0.1
+.include "$ROOT/benches/search_solver.inc"
 
 * SUPPLIES
 * pvdd and mid stay at zero through their source resistance while vdd ramps up,

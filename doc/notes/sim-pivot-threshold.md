@@ -30,7 +30,7 @@ With pivrel 0.1, the cal deck at tt, ss_cold and ff_hot gave the same code, time
 
 ## The raised threshold in every deck
 
-We then ran the clean-clone CI with pivrel 0.1 in the options of every deck (commit 008df32, stopped by hand after 20 minutes). The five offset samples that ended in both runs gave the same offset within 6 µV (sample 1: 0.8717 against 0.8668 mV, sample 6: -10.2192 against -10.2246 mV), and cal at tt gave the same figures. But the running loop stopped in more places than before: the loop at ff_hot at 29.94 µs instead of 81.52 µs, the ripple run at ss_cold at 37.49 µs and at ff_hot at 59.63 µs, where both had ended before, and the loop at ss_cold at 33.84 µs. Offset sample 3 stopped at 20.4268 µs as before. We therefore set the option in the three decks whose stops it removed and not in the loop, ripple and stress decks.
+We then ran the clean-clone CI with pivrel 0.1 in the options of every deck (commit 008df32, stopped by hand after 20 minutes). The five offset samples that ended in both runs gave the same offset within 6 µV (sample 1: 0.8717 against 0.8668 mV, sample 6: -10.2192 against -10.2246 mV), and cal at tt gave the same figures. But the running loop stopped in more places than before: the loop at ff_hot at 29.94 µs instead of 81.52 µs, the ripple run at ss_cold at 37.49 µs and at ff_hot at 59.63 µs, where both had ended before, and the loop at ss_cold at 33.84 µs. Offset sample 3 stopped at 20.4268 µs as before. That run had the extracted int1_core and schematics of the other cells, as every run of this note. The vdd-first run at ss_cold, which had ended without the option, gave the same 1.47647 V and 1.6236 µA with it in the clean-clone run of e43a0f0. We therefore set the option in the three decks whose stops it removed (`benches/search_solver.inc`) and not in the loop, ripple and stress decks.
 
 ## What is left
 
