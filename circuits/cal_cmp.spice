@@ -4,12 +4,16 @@
 * The input and preamplifier resets open on clk_n and rst_p, and the swap follows on clk_p
 * and clk_pb behind a slow inverter. A reset still conducting during the swap would let part
 * of the sampled difference leak into tp.
+* The inverter is slowed by a capacitor on swap_n rather than by long channels. A long pmos
+* still on at the fast rst_p edge dumps its channel charge into swap_n and drives it about
+* 0.5 V beyond the rails, over the lv rating of the nmos.
 XMK1N clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
 XMK1P clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos for a mid-rail trip point
 XMK2N rst_p clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives four reset gates
 XMK2P rst_p clk_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
-XMK3N swap_n rst_p vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 ; long channel, holds the swap back about 1 ns after the resets
-XMK3P swap_n rst_p vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 ; long channel
+XMK3N swap_n rst_p vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; L 0.5u, with XCS holds the swap back about 1 ns after the resets
+XMK3P swap_n rst_p vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; twice the nmos, its channel charge is small against XCS
+XCS swap_n vss cap_cmim w=8u l=8u ; about 97 fF, keeps swap_n within 30 mV of the rails at ff_hot
 XMK4N clk_p swap_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives eight wide switch gates
 XMK4P clk_p swap_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
 XMK5N clk_pb clk_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives eight wide switch gates

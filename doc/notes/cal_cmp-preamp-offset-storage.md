@@ -74,3 +74,15 @@ We tried an RC delay ahead of a minimum inverter in place of the long-channel in
 In the clean-clone run of that tree (commit c018497, stopped by hand after 27 minutes) the cal deck at ss_cold stopped at the first or last decision edge (9.31458 or 24.9396 µs) in the nominal run and in samples 2, 4, 6 and 7, the loop at tt stopped at 20.42 µs, and five of the eight offset samples stopped. Sample 2 of the cal deck stopped at the same time point with and without the raised pivot threshold of `sim-pivot-threshold.md`. Before the change the same decks had stopped in 2 of 9 cal runs and ended the loop at tt, so we went back to the long-channel inverter, and the overstress stays listed (cal_cmp_swap_delay). We did not find why the RC delay makes the decision edge fail.
 
 A 100 fF capacitor from each latch input to vss, tried with the RC delay, would have divided the dip below vss and left more margin to 1.65 V, but with it one calcmp sample (tt, sample 7) stopped at the firing of the latch, so we left it out as well.
+
+We now slow the swap inverter with a capacitor instead of long channels. XMK3N and XMK3P keep their widths at 0.5 µm length, and XCS (cap_cmim, 8 µm square, about 97 fF) from swap_n to vss sets the delay and takes up the channel charge that the shorter PMOS releases at the rst_p edge. A third of the channel length leaves about a third of the charge, on a node several times larger. The swap now follows rst_p by 0.75, 0.95 and 1.44 ns at ff_hot, tt and ss_cold, against 0.53, 0.56 and 0.67 ns with the long-channel inverter, measured at half supply on the vdd-first waveforms of a run with the 100 ns maximum step, in which swap_n stayed between -0.021 and 1.342 V at ff_hot.
+
+| run (schematic, extracted int1_core) | result |
+| --- | --- |
+| vddfirst at ff_hot, tt and ss_cold, 10 ns maximum step (`signoff sim signoff/dogla.toml vddfirst --corner tt,ss_cold,ff_hot`) | 1.632, 1.521 and 1.477 V, each at gate to bulk of the latch PMOS XM1 or XM2; load current 7.1, 5.5 and 1.6 µA |
+| calcmp at tt, 8 mismatch samples | 0 wrong decisions in each, trip points -0.45 to +0.32 mV |
+| calcmp at ss_cold and ff_hot, nominal | 0 wrong decisions, trip points -0.54 and -0.18 mV |
+| cal at tt, ss_cold and ff_hot, nominal, 100 ns maximum step | codes 15, 4 and 28, tau error -1.38, -4.03 and -1.95 %, as with the long-channel inverter |
+| cal at ss_cold, nominal and 8 samples, 10 ns maximum step | see `sim-newton-runaway.md` |
+
+The new worst lv figure at ff_hot is the dip of lat_p below vss at a strong decision, 18 mV under the 1.65 V rating. The vdd-first run at ss_cold of this cell stopped on 'timestep too small' at 24.9396 µs, a decision edge of the search, with the 100 ns maximum step of the benches at the time. With the 10 ns maximum step of the search decks (`sim-newton-runaway.md`) it ran to its end, with the figures above.
