@@ -66,7 +66,8 @@ Cfw1n fv1n 0 10f
 + v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 + v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa)
 + v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n)
-.tran 20n 35.5u 0 100n
+* The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
+.tran 20n 35.5u 0 10n
 
 .control
 run

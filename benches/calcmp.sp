@@ -64,7 +64,10 @@ XLOAD qload q vdd vss sg13g2_buf_1
 
 .control
 save v(q) v(vdd) i(Vsupply)
-tran 0.5n 29u
+* The step is capped at 2 ns instead of the 0.5 ns that the print step implies, which
+* costs a quarter. At 10 ns the first step into a clock edge ran away at ss_cold
+* (doc/notes/sim-newton-runaway.md).
+tran 0.5n 29u 0 2n
 
 * DECISIONS
 * q is read 300 ns after each rising edge, and again just before the falling edge, where
@@ -126,7 +129,7 @@ repeat 10
   set middle = "$&middle"
   alterparam step = $middle
   reset
-  tran 0.5n $t_stop
+  tran 0.5n $t_stop 0 2n
   let q_trial = -1
   meas tran q_trial find v(q) at=$t_read
   if q_trial < 0

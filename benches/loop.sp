@@ -11,7 +11,8 @@ Dogla whole loop at modulation 0.8 and 10 kHz
 .save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
 + v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 
-.tran 20n 166u 0 100n
+* The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
+.tran 20n 166u 0 10n
 
 .control
 run

@@ -14,7 +14,8 @@ Dogla output offset at zero input
 .save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
 + v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 
-.tran 20n 50u 0 100n
+* The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
+.tran 20n 50u 0 10n
 
 .control
 run

@@ -11,7 +11,8 @@ Dogla ripple rejection, zero input, 100 mV at 20 kHz on the half-bridge rail
 .save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
 + v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 
-.tran 20n 137u 0 100n
+* The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
+.tran 20n 137u 0 10n
 
 .control
 run

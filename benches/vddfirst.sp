@@ -36,7 +36,8 @@ Xdut pwm_in clk rst_n vref mid out cal_done vdd pvdd 0 dogla
 Ccal cal_done 0 10f
 
 * Every node is saved, because the post-processing reads the terminals of every MOS device.
-.tran 20n 32u 0 100n
+* The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
+.tran 20n 32u 0 10n
 
 .control
 set filetype=binary

@@ -165,4 +165,20 @@ XMS2F hold_n delay_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; clear pull-up, hol
 XMQN q hold_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives one buf_1 input
 XMQP q hold_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
 
+* NODE CAPACITANCE
+* The firing chain and the SR latch switch within one time step of the search. Resting on
+* a few femtofarads each, their nodes let a small error in the first Newton step of a
+* decision grow stage by stage to hundreds of volts, from which the PSP models returned NaN.
+XCN1 delay_n vss cap_cmim w=3.6u l=3.6u ; about 20 fF, several times the next gate
+XCN2 delay_p vss cap_cmim w=3.6u l=3.6u ; about 20 fF
+XCN3 fire_b vss cap_cmim w=3.6u l=3.6u ; about 20 fF beside six reset gates
+XCN4 fire_s vss cap_cmim w=2.6u l=2.6u ; about 10 fF on the stack node of the firing nand
+XCN5 set_a vss cap_cmim w=2.6u l=2.6u ; about 10 fF, both latch sides alike
+XCN6 set_b vss cap_cmim w=2.6u l=2.6u ; matched to XCN5
+XCN7 hold_p vss cap_cmim w=2.6u l=2.6u ; about 10 fF
+XCN8 hold_n vss cap_cmim w=2.6u l=2.6u ; matched to XCN7
+XCN9 nand_n1 vss cap_cmim w=2.6u l=2.6u ; about 10 fF on each stack node of the SR latch
+XCN10 nand_n2 vss cap_cmim w=2.6u l=2.6u ; about 10 fF
+XCN11 nand_n3 vss cap_cmim w=2.6u l=2.6u ; about 10 fF
+
 .ends cal_cmp
