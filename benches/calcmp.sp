@@ -5,8 +5,8 @@ calibration comparator decisions at +/-2 mV around the divider threshold, with e
 .param trial = {3*period}
 .param tstart = 2u
 .param rsource = 10k
-.param rtop = 19.24k
-.param rmid = 259.35k
+.param rtop = 23.01k
+.param rmid = 255.58k
 .param rlow = 41.34k
 .param threshold = {0.6*rmid/(rtop + rmid + rlow)}
 

@@ -2,7 +2,7 @@
 
 * FIXED PART
 * Built from the bank's unit, so the fixed part and the bits share one array and track.
-XCF_0 top bot cap_cmim w=10.6u l=10.6u ; 40 units give 6.8 pF, which centres the search codes between ss_cold and ff_hot
+XCF_0 top bot cap_cmim w=10.6u l=10.6u ; 41 units give 7.0 pF, which centres the search codes between ss_cold and ff_hot
 XCF_1 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
 XCF_2 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
 XCF_3 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
@@ -42,6 +42,7 @@ XCF_36 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
 XCF_37 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
 XCF_38 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
 XCF_39 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
+XCF_40 top bot cap_cmim w=10.6u l=10.6u ; fixed unit
 
 * BIT 0
 XC0_0 top bank0 cap_cmim w=10.6u l=10.6u ; 170 fF unit, repeated so the bit ratios track

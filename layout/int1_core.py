@@ -2,7 +2,7 @@ import os
 
 import klayout.db as db
 
-FIXED_UNITS = 40   # fixed part of each cap_trim side, in bank units
+FIXED_UNITS = 41   # fixed part of each cap_trim side, in bank units
 UNIT_SIDE = 10.6   # side of the bank's unit cap_cmim, um
 BANK_UNITS = [1, 2, 4, 8, 16]
 
