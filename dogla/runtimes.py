@@ -4,12 +4,14 @@ import sys
 
 from dogla.measure import MeasureError
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+# ngspice's analysis time covers only the last analysis of a deck, so a deck that runs
+# several (calcmp's bisection) reads short. The elapsed time covers the whole run.
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 def run_seconds(log):
-    """CPU seconds of the analyses of one run, from the rusage line its deck prints."""
-    found = ANALYSIS.findall(pathlib.Path(log).read_text(errors="replace"))
+    """Seconds of one run, from the elapsed time that its deck's rusage prints."""
+    found = ELAPSED.findall(pathlib.Path(log).read_text(errors="replace"))
     if not found:
         raise MeasureError(f"{log}: no rusage time")
     return float(found[-1])
@@ -33,7 +35,7 @@ def collect(folder):
 
 
 def table(benches):
-    lines = ["| bench | runs | CPU minutes, sum | longest run, minutes |", "| --- | --- | --- | --- |"]
+    lines = ["| bench | runs | run minutes, sum | longest run, minutes |", "| --- | --- | --- | --- |"]
     total = 0.0
     missing = []
     for bench, runs in sorted(benches.items()):

@@ -11,9 +11,9 @@ def make_run(root, bench, run, text):
 
 
 def test_sums_by_bench(tmp_path):
-    make_run(tmp_path, "loop", "tt", "x\nTotal analysis time (seconds) = 120\n")
-    make_run(tmp_path, "loop", "ff_hot", "Total analysis time (seconds) = 60\n")
-    make_run(tmp_path, "cal", "tt", "Total analysis time (seconds) = 30.5\n")
+    make_run(tmp_path, "loop", "tt", "x\nTotal elapsed time (seconds) = 120\n")
+    make_run(tmp_path, "loop", "ff_hot", "Total elapsed time (seconds) = 60\n")
+    make_run(tmp_path, "cal", "tt", "Total elapsed time (seconds) = 30.5\n")
     benches = runtimes.collect(tmp_path)
     assert sorted(benches["loop"]) == [("ff_hot", 60.0), ("tt", 120.0)]
     text, total = runtimes.table(benches)
@@ -23,12 +23,25 @@ def test_sums_by_bench(tmp_path):
 
 
 def test_last_rusage_line_counts(tmp_path):
-    make_run(tmp_path, "ac", "tt", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 4\n")
+    make_run(tmp_path, "ac", "tt", "Total elapsed time (seconds) = 1\nTotal elapsed time (seconds) = 4\n")
     assert runtimes.collect(tmp_path)["ac"] == [("tt", 4.0)]
 
 
+def test_elapsed_time_counts_not_the_last_analysis(tmp_path):
+    log = "Total elapsed time (seconds) = 354\nTotal analysis time (seconds) = 23\n"
+    make_run(tmp_path, "calcmp", "tt", log)
+    assert runtimes.collect(tmp_path)["calcmp"] == [("tt", 354.0)]
+
+
+def test_analysis_time_alone_is_listed(tmp_path):
+    make_run(tmp_path, "calcmp", "tt", "Total analysis time (seconds) = 23\n")
+    text, total = runtimes.table(runtimes.collect(tmp_path))
+    assert total == 0
+    assert "runs without an rusage line: calcmp/tt" in text
+
+
 def test_run_without_rusage_is_listed(tmp_path):
-    make_run(tmp_path, "bias", "tt", "Total analysis time (seconds) = abc\n")
+    make_run(tmp_path, "bias", "tt", "Total elapsed time (seconds) = abc\n")
     text, total = runtimes.table(runtimes.collect(tmp_path))
     assert total == 0
     assert "runs without an rusage line: bias/tt" in text
