@@ -18,7 +18,7 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 | --- | --- | --- |
 | bias | vdd vss ib1 ib2 ib3 ib4 | constant-gm reference on rppd with start-up, 5 µA out of each output |
 | ota_int | inp inn outp outn vcm ib vdd vss | two-stage Miller fully differential OTA with continuous-time CMFB, both integrators |
-| cap_trim | top bot b0 b1 b2 b3 b4 vdd vss | 40 fixed units (6.8 pF) plus a binary bank of 31 units behind lv switches, all one 170 fF cap_cmim |
+| cap_trim | top bot b0 b1 b2 b3 b4 vdd vss | 41 fixed units (7.0 pF) plus a binary bank of 31 units behind lv switches, all one 170 fF cap_cmim |
 | int1_core | sp sn outp outn vcm ib rst b0 b1 b2 b3 b4 vdd vss | ota_int, both cap_trim sides and the reset switches of the first integrator |
 | ota_lp | inp inn outp outn vcm ib vdd vss | single-stage folded-cascode fully differential OTA of the summing low-pass, CMFB on two degenerated sense pairs that draw no current from the outputs |
 | cmp_ct | ap an bp bn rst q qb ib vdd vss | continuous-time comparator summing v2 and v3 on two matched pairs, with an output latch held at q low while rst is high |

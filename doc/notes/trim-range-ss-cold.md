@@ -8,6 +8,7 @@ The RC product at a given code spans a factor of 1.50 from ss_cold to ff_hot, so
 
 - With 42 units the sign-off run on a clean clone ended at code 13 at tt, 3 at ss_cold and 26 at ff_hot, but mismatch samples 6 and 7 at ss_cold ended at code 2, and so did the crossing with ff devices, wcs passives and 85 C (`doc/crossings.md`).
 - We cut the fixed part to 40 units (6.8 pF). One unit moves the code by one step, because the search trims the same total capacitance.
+- The fixed part later took one unit back (41 units, 7.0 pF), together with a 1.5 % lower search threshold that moves every code up by about one (`search-threshold-centring.md`).
 
 | run (cal testbench, schematic, first integrator core extracted) | code | distance to the nearer end |
 | --- | --- | --- |
