@@ -1,6 +1,6 @@
 # Loop stops at the comparator decision with the bridge PMOS on
 
-With the loop running, the loop bench at ff_hot and at ss_cold stops on 'timestep too small' at a 1.25e-19 s step, with the trouble reported at the bridge PMOS gate (xdut.gp) or at out. The cause is not found and the stop is not fixed.
+With the loop running, the loop bench at ff_hot and at ss_cold stops on 'timestep too small' at a 1.25e-19 s step, with the trouble reported at the bridge PMOS gate (xdut.gp) or at out. The stop is not fixed. Later runs traced it to a Newton attempt that runs away in the PSP models of the level shifter and gate driver when the step reaches into a decision (`sim-newton-runaway.md`).
 
 ## What the stops have in common
 

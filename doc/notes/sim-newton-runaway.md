@@ -55,5 +55,18 @@ The calcmp deck had no maximum step of its own, so ngspice took its 0.5 ns print
 
 ## Open points
 
-- The running-loop stops at ss_cold and ff_hot remain (no_skip). A maximum step short enough to keep the first attempt into a cmp_ct decision under the time the gate chain takes to flip would be well under 1 ns and would make the loop about three times slower.
-- A circuit that cannot run away would need stack and latch nodes whose own capacitance holds them over a step of about 1 ns. We have not tried capacitors on those nodes, which would slow the gate driver and the dead time.
+The running loop still stops. With the changes above (schematic, extracted int1_core; `signoff sim` runs unless a row names another):
+
+| run | result |
+| --- | --- |
+| loop at ss_cold and ff_hot, before the search threshold of `search-threshold-centring.md` | neither stopped nor ended within the bench's 75-minute time-out; the clean-clone run of e43a0f0 had stopped at 29.96 and 81.5 µs |
+| loop at ss_cold and ff_hot, with that threshold (the clean-clone run of this tree) | stop at 35.12 µs, node out, and at 44.09 µs, node xdut.gp |
+| stress at ff_hot | stops at 44.09 µs, node xdut.gp, in the running loop, the time point of the loop run at ff_hot |
+| offset at ss_cold, samples 1 to 4 | end, +0.85, -4.90, -8.44 and -5.85 mV |
+| offset at ss_cold, sample 7 | stops at 26.30 µs, node out, in the first periods of the running loop |
+| stress at ff_hot, with 10 fF on the four NAND3 stack nodes and 20 fF on gpx and gny of gate_drv | stops at 77.60 µs, with the trouble at the ESD diode from out to pvdd |
+
+The capacitors in gate_drv moved the stress stop but did not remove it, so we did not keep them. The gate chain that ran away in the loop stop of the table above has gp1 on about 70 fF of gate already, which a few tens of femtofarads cannot hold over a 2 ns step.
+
+- A maximum step short enough to keep the first attempt into a cmp_ct decision under the time the gate chain takes to flip would be well under 1 ns and would make the loop about three times slower.
+- A loop run at ss_cold or ff_hot that does not stop costs more than 70 CPU-minutes on a loaded machine, so it reaches the bench's 75-minute time-out before its end.
