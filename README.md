@@ -37,54 +37,52 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from `.ci/run` of commit e43a0f0 on a clean clone (`signoff run`, 60 minutes on 8 cores), unless a row names another run. The commits after it change only the pending list and the documents. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped before the figure was measured. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit 2edea1d on a clean clone (`signoff run`, 104 minutes on 8 cores), unless a row names another run. The commits after it change only the pending list and the documents. That run ended in SIGNOFF FAIL, because main_tt and idd, which the loop at tt measures, were not yet listed in the pending list when the loop reached its time-out; they are listed now. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped or reached its time-out before the figure was measured. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.014 dB | | |
-| no_skip | skipped pulses over 130 µs | 0 | 0 in 99 periods | - (stop at 29.96 µs) | - (stop at 81.5 µs) |
-| idd | VDD current over the window | 0.8 mA | 0.535 mA | | |
-| psrr | 20 kHz ripple rejection, zero input | 26 dB | 35.9 dB | 32.2 dB | 37.7 dB |
-| tau | worst time-constant error after the search | ±4 % | -1.38 % (code 15) | -4.03 % (code 4) | -1.95 % (code 28) |
-| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -4.87 to -1.47 % (7 of 8, codes 4 and 5; sample 3 stops) | |
-| tau_uncal | error at the middle code | reported | +1.9 % | +23.2 % | -16.5 % |
+| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | - (time-out; -0.014 dB in the run of e43a0f0) | | |
+| no_skip | skipped pulses over 130 µs | 0 | - (time-out; 0 in 99 periods in the run of e43a0f0) | - (stop at 35.12 µs) | - (stop at 44.09 µs) |
+| idd | VDD current over the window | 0.8 mA | - (time-out; 0.535 mA in the run of e43a0f0) | | |
+| psrr | 20 kHz ripple rejection, zero input | 26 dB | - (time-out) | - (time-out) | - (stop at 73.95 µs) |
+| tau | worst time-constant error after the search | ±4 % | +0.33 % (code 15) | -2.04 % (code 4) | -0.65 % (code 28) |
+| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -2.89 to +1.37 % (codes 4 and 5) | |
+| tau_uncal | error at the middle code | reported | +3.6 % | +25.2 % | -15.1 % |
 | cal_code_margin | distance of the code to the nearer end | 3 codes | 15 | 4 | 3 |
-| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -10.2 to +0.9 mV (7 of 8; sample 3 stops) | |
-| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 69.2°, 55.1° | 88.3 dB, 73.6°, 60.8° | 80.3 dB, 66.7°, 51.2° |
-| ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 72.4°, 63.0° | 78.4°, 68.5° | 67.9°, 58.9° |
-| ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.6°, 70.4° | 79.1°, 77.0° | 76.7°, 61.8° |
+| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -10.47 to +0.85 mV (7 of 8; sample 7 stops at 26.30 µs) | |
+| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 69.0°, 55.1° | 88.3 dB, 73.5°, 60.8° | 80.3 dB, 66.6°, 51.3° |
+| ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 72.4°, 63.0° | 78.4°, 68.5° | 67.8°, 58.9° |
+| ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.6°, 70.5° | 79.0°, 77.1° | 76.7°, 61.9° |
 | calcmp_decisions | wrong calibration-comparator decisions, nominal | 0 | 0 | 0 | 0 |
-| calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | -0.46 to +0.40 mV | | |
+| calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | -0.45 to +0.30 mV | | |
 | nopower_lv, nopower_load | lv node peak and load current, pvdd up and vdd absent | 1.65 V, 1 mA | 10 mV, 10 µA | 8 mV, 8.6 µA | 13 mV, 12 µA |
-| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.64 V, 5.5 µA | 1.48 V, 1.6 µA | 1.84 V (XMK3N of cal_cmp), 7.1 µA |
-| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | 1.84 V (XMK3N of cal_cmp) |
-| stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | 3.95 V, 4.44 V, 4.50 V |
+| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.52 V, 5.5 µA | 1.48 V, 1.6 µA | 1.62 V (gate to bulk of the latch PMOS of cal_cmp), 7.1 µA |
+| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | - (stop at 44.09 µs) |
+| stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | - (stop at 44.09 µs) |
 
-The bias start-up took 0.83, 0.08 and 1.39 µs at the three corners. The cal, offset and vddfirst decks raise ngspice's pivot threshold, which let the vdd-first runs at tt and ff_hot and cal samples 4 and 5 run to their end (`doc/notes/sim-pivot-threshold.md`). The crossings of `doc/crossings.md` hold the OTA margins at four more corners.
-
-The crossings of supply, temperature and passives are recorded in `doc/crossings.md`.
+The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners.
 
 ### The drawn core
 
-`signoff run signoff/int1_core.toml` on this tree ends in SIGNOFF PASS (run on its own, since make stops after the dogla configuration fails): zero DRC errors, LVS matched on 229 devices and 14 ports, 3470 fF of extracted wiring capacitance, and an open-loop gain of 86.3 dB at tt, 88.3 dB at ss_cold and 80.3 dB at ff_hot on the extracted core (`core_ac`). The cell is 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
+`signoff run signoff/int1_core.toml` on commit 2edea1d ends in SIGNOFF PASS (run on its own clean clone, since make stops after the dogla configuration fails): zero DRC errors, LVS matched on 231 devices and 14 ports, 3473 fF of extracted wiring capacitance, and an open-loop gain of 80.3 to 88.3 dB over the three corners on the extracted core (`core_ac`). Each cap_trim side now holds 41 fixed units in the same common-centroid array, and the cell stays 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
 
 ## Run times
 
-ngspice runs at reltol 1e-4 with gear integration. The cal, offset and vddfirst decks raise the relative pivot threshold to 0.1, which removed five of the eight stops of the earlier clean-clone run, all in the search, without moving a figure of the cal bench (`doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints its own CPU time with `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums them by bench at the end of CI.
+ngspice runs at reltol 1e-4 with gear integration. The cal, offset, vddfirst, loop, ripple and stress decks cap the step at 10 ns and calcmp at 2 ns, and the cal, offset and vddfirst decks raise the relative pivot threshold to 0.1 (`doc/notes/sim-newton-runaway.md`, `doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints ngspice's `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums the elapsed time of each run by bench at the end of CI. The elapsed time is a run's CPU time when it has a core of its own. The analysis time that the table used before counts only the last analysis of a deck, and left out ten of the eleven transients of each calcmp run.
 
-| bench | runs | CPU minutes, sum | longest run, minutes |
+| bench | runs | run minutes, sum | longest run, minutes |
 | --- | --- | --- | --- |
-| ripple | 3 | 116.9 | 41.2 |
-| offset | 8 | 84.9 | 12.4 |
-| loop | 3 | 71.4 | 47.4 (tt; ss_cold and ff_hot stopped) |
-| cal | 11 | 33.0 | 3.4 |
-| stress | 1 | 19.4 | 19.4 |
-| vddfirst | 3 | 7.2 | 2.5 |
-| calcmp | 17 | 3.3 | 0.2 |
-| nopower, noise, bias, OTA benches | 18 | 1.3 | 0.3 |
-| all | 64 | 337.5 | |
+| offset | 8 | 228.1 | 34.0 |
+| cal | 11 | 100.5 | 9.6 |
+| ripple | 3 | 46.0 | 46.0 (ff_hot, stopped; tt and ss_cold reached the time-out) |
+| calcmp | 17 | 39.2 | 2.7 |
+| loop | 3 | 39.3 | 23.2 (ff_hot, stopped; tt reached the time-out) |
+| vddfirst | 3 | 22.8 | 7.7 |
+| stress | 1 | 20.8 | 20.8 (stopped) |
+| nopower, noise, bias, OTA benches | 18 | 7.1 | 1.2 |
+| all | 64 | 503.8 | |
 
-The figures come from the clean-clone run above, in which the runs shared 8 cores. That run took 60 minutes wall and 382 CPU-minutes in all, against the 180 CPU-minutes and 30 minutes of the plan, and the two stopped loop runs would add roughly 70 CPU-minutes more if they ran to their end (estimated from the rate of the tt loop run). Both stay listed in `signoff/pending` (ci_budget).
+The figures come from the clean-clone run of 2edea1d, in which the runs shared 8 cores. That run took 104 minutes wall and 726 CPU-minutes in all, against the 180 CPU-minutes and 30 minutes of the plan. The loop runs at tt and the ripple runs at tt and ss_cold reached the 75-minute time-out of their benches, so their minutes are missing from the table. In that run each offset run took about 30 minutes and each cal run 9, against 12.4 and 3.4 in the run of e43a0f0; a nominal cal run at ss_cold alone took 4.5 minutes with the 10 ns step and 3.4 with the 100 ns step. The budget stays listed in `signoff/pending` (ci_budget).
 
 ## Use
 
