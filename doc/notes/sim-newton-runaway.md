@@ -61,6 +61,7 @@ The running loop still stops. With the changes above (schematic, extracted int1_
 | --- | --- |
 | loop at ss_cold and ff_hot, before the search threshold of `search-threshold-centring.md` | neither stopped nor ended within the bench's 75-minute time-out; the clean-clone run of e43a0f0 had stopped at 29.96 and 81.5 µs |
 | loop at ss_cold and ff_hot, with that threshold (the clean-clone run of this tree) | stop at 35.12 µs, node out, and at 44.09 µs, node xdut.gp |
+| ripple at ff_hot, in the clean-clone run of this tree | stops at 73.95 µs, at the source node of the bridge NMOS, where the run of e43a0f0 had ended |
 | stress at ff_hot | stops at 44.09 µs, node xdut.gp, in the running loop, the time point of the loop run at ff_hot |
 | offset at ss_cold, samples 1 to 4 | end, +0.85, -4.90, -8.44 and -5.85 mV |
 | offset at ss_cold, sample 7 | stops at 26.30 µs, node out, in the first periods of the running loop |
