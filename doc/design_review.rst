@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who worked concrete cases through it by hand. A second set of cases came later from reading the plan and the specification. Every case below held for the plan as first written. The table gives the fix that the design carries and the bench or row that shows it.
+The plan was reviewed before design work began, by reviewers who worked concrete cases through it by hand. A second set of cases came later from reading the plan and the specification. The cases of the first two tables held for the plan as first written. Later tables hold the cases found while building and in the reviews of the design as it grew. Each table gives the fix and the bench or row that shows it, and a fix that the design does not carry yet is marked open with what is missing.
 
 Plan review
 -----------
@@ -166,3 +166,148 @@ Review of the changes after the first transistor cut
      - serious
      - CI budget of 180 CPU-minutes. The stiff events go first (finding 13, the comparator dither of cmp_ct in calibration), and each run prints its CPU time.
      - README run-time table, made by ``python3 -m dogla.runtimes`` from the run logs
+
+Review of the landed corners work
+---------------------------------
+
+This review read the netlists, benches, logic and notes of the corner work against the specification and worked cases by hand. Two short runs backed it: the calcmp deck at the ss_cold_hivdd crossing with the latch nodes saved, and one unit rppd simulated as one device and as twenty segments. Finding 22 came later, from the waveforms of a scratch rerun of offset sample 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The latch inputs of cal_cmp (``lat_p``, ``lat_n``) are reset to vss, and every decision far from the threshold couples one of them below vss. In the calcmp run at the ss_cold_hivdd crossing (ss devices, -20 °C, VDD 1.32 V) it reached -0.455 V, so the latch PMOS saw 1.775 V from gate to bulk against the 1.65 V lv rating. Most decisions of the search are far from the threshold, and stress_lv runs only at ff_hot, where the dip is smaller than at cold.
+     - serious
+     - The latch inputs start from a level that keeps every terminal pair within 1.65 V for any decision (a raised reset level, a clamp, or an input pair that sits near vdd). The preamplifier is off outside the search.
+     - Open. cal_cmp still resets ``lat_p`` and ``lat_n`` to vss (XMR5, XMR6) and biases its preamplifier at all times. Missing are the calcmp figure of the largest lv terminal-pair voltage at every corner, as an own row, and its record at the ss_cold_hivdd crossing. The vddfirst_lv row already peaks on this device at ff_hot (1.62 V, gate to bulk of the latch PMOS).
+   * - 18
+     - With VDD first, the search runs without PVDD and sets ``en``. When PVDD ramps later, the bridge switches while the summing nodes sit at 0.26·PVDD, below the input range of the OTAs, until PVDD passes about 2.3 V, so a dead loop drives the receiver. The vddfirst bench keeps PVDD at 0 for its whole run, so its load-current row (at most 2·vdd/318 kΩ, about 8 µA, against 1 mA) cannot fail.
+     - serious
+     - A PVDD-good detector (``pvdd_ok``, on VDD, sensing a divider of PVDD) holds the search in reset and the bridge off until PVDD is good.
+     - Open. ``pvdd_ok`` is not built, and vddfirst still ties pvdd to vss through 50 mΩ for its whole run. Missing is a vddfirst run that ramps PVDD after the search would have ended and prints the peak load current and the time to lock, as own rows.
+   * - 19
+     - Each loop resistor is one rppd of 2 µm by 2461 µm with about 0.57 pF to substrate, which the kit model puts half at each terminal, so the schematic has no distributed delay. In the run of one unit after a 3 V step (res_wcs, -20 °C), twenty segments reached half their current after 27.6 ns and one device after 0.01 ns. That delay adds to the comparator and driver delays inside the loop.
+     - serious
+     - Every long resistor of the x, xb and out paths is drawn as series segments, as a serpentine is laid out, and its schematic has the same segments. The delay budget counts the resistors on their own.
+     - Open. sum_net still draws each unit as one device. The short bench that sets the delay of one unit as drawn against sixteen segments, and the model that takes the delay from it, are not built.
+   * - 20
+     - The CI budget cannot be met at the present cost. The running loop of the specification's rows alone (3 × 130 µs, one ripple window and 8 offset windows) costs about 178 CPU-minutes at 18 CPU-seconds per µs, before the searches and the cal bench.
+     - serious
+     - Shorter runs (trials of two periods, a quiet input during the search, one ripple period after an average over a carrier period), KLU, and reltol 1e-3 for the running benches once their stops are gone.
+     - Built: the two-period trials (about 17 µs from reset to the end of the search), ``pwm_in`` gated by ``en`` ahead of the input level shifter, the ripple bench's average of the load current over one carrier period and its 20 kHz component over exactly one ripple period, KLU as the solver of every transient, and benches that end soon after their last measurement. Open: reltol 1e-3 for the running benches, whose running loop still stops, and a run-time table within 180 CPU-minutes (ci_budget in ``signoff/pending``).
+   * - 21
+     - The ramp runs OTA1 at a noise gain of 4.82 and a summing level of about 0.756 V whatever PVDD is, while the loop runs it at 5.82 and 0.26·PVDD (0.773 to 0.928 V). Fixed corrections (-1.5 % on the threshold, three and five extra units in integ2 and lpf) close the gap at the three corners only. At VDD 1.08 V with PVDD 3.6 V (crossing ff_hot_lowvdd) τ2 and τ3 sat 4.73 % and 6.87 % below τ1 at a fixed code, and τ after the search at -3.50 %.
+     - serious
+     - The ramp runs OTA1 as the loop does, at the running noise gain (three unit calibration branches per side) and with a summing level that follows PVDD. The threshold correction is then derived again or dropped. The extra units stay (finding 34).
+     - Open. sum_net has two unit calibration branches per side, Rcm's foot goes to vdd during calibration, and the threshold divider keeps its -1.5 %. Missing are the noise gain and summing level of ramp and loop printed by the cal bench, and tau_mc at VDD 1.08 V with PVDD 3.6 V. The cal bench at that crossing is recorded in ``doc/crossings.md``.
+   * - 22
+     - gate_drv turns a bridge device on once the other gate is seen low through its 3 ns RC sense, and that sense delays the turn-on of the other gate as much as its turn-off. At the enable edge in the rerun of offset sample 7 at ss_cold, en_hv rises at 26.2459 µs while ``drv`` is still low, so the NMOS turns on. ``drv`` rises 0.5 ns later and the PMOS request is granted at once. At 26.24787 µs gp is at 1.94 V and gn at 1.96 V on a 3.0 V rail, so both bridge devices conduct for about 0.5 ns, and the run stops 48 ns later at the next event. Any pulse of one device shorter than the sense delay does the same.
+     - serious
+     - A device turns on only when the other gate is low and has been low for the delay, so the delay acts on turn-off only. ``en`` starts the driver with both devices off and takes the first request from a settled input.
+     - Open. gate_drv still delays both edges of each sensed gate (15 kΩ and 294 fF) and takes ``en`` straight into its NAND3 requests. The driver bench takes ``en`` from vdd through its level shifter, and its shortest pulse is 10 % of a period. Missing are cases at the enable edge and with pulses shorter than the sense delay, printing the overlap of the two gates and the peak PVDD current as own rows. In the sign-off run, offset_mc sample 7 stops at 26.30 µs (``signoff/pending``), where the rerun also stopped.
+
+The review also raised lesser points for the design to check:
+
+- ``cal`` closes the T-switch PMOS before ``runb`` releases the shunts, so for 10 to 20 ns at the hand-over each summing node sees three paths of about 2.5 kΩ to vss. This is the order that finding 23 asks for. Open, because no bench reports the summing nodes over that interval.
+- The preamplifier of cal_cmp draws about 28 µA while the loop runs. Open. It is biased at all times, and finding 17 switches it off outside the search.
+- ota1_ac loads OTA1 with 20 fF and leaves out the two 486 fF input capacitors of cal_cmp. Open.
+- The search could hand over at code 0 or 31 without saying so. Built: the top port ``cal_limit`` says that the search ended at code 0 or 31.
+- The skipped-pulse count has no hysteresis. Open. ``measure.skipped_pulses`` counts crossings of out through one level at pvdd/2, and a stalled edge of out at tt was once counted as a skipped pulse (``doc/notes/hbridge-out-pad-clamp.md``).
+
+Review of the revised start-up plan
+-----------------------------------
+
+This review read the specification and the plan after the PVDD-good start, the two-period trials and the ramp at the loop's operating point were added, and worked the start-up sequences, the trial timing, the supply crossings and the budgets by hand. It did not read the design, so the table notes where the design already avoids a fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - If the T-switch shunts are released before their lv series elements close, a midpoint floats while its series element is open. Its rppd line from out or from the 2R path carries it to 1.65 V within about 60 ns to 0.23 µs at PVDD 3.6 V, and the open lv element sees up to 2.7 V. A bridge enabled before the resets open holds out at one rail for the rest of the period (about 47 mA into the load after 0.65 µs). A PVDD dip, which comes with ``pvdd_ok``, needs the reverse order.
+     - serious
+     - The series elements close while the shunts still hold the midpoints, then ``runb`` releases the shunts, and the bridge is enabled on the edge that opens the resets, never before. On a dip the order reverses: bridge off, shunts on, series elements open.
+     - The running order is built. The search logic drops ``cal``, ``short1`` and ``short23`` and raises ``en`` on one clock edge, and ``cal`` reaches the series PMOS through a kit buffer while ``en`` reaches ``runb`` through its level shifter, so the series elements close before ``runb`` moves. Open: the reverse order on a PVDD dip (no ``pvdd_ok``), the brown-out run, and the lv peak at every midpoint from the stress bench, whose run at ff_hot stops at 44.09 µs (stress_lv in ``signoff/pending``).
+   * - 24
+     - ``pvdd_ok`` starts the search on a rail that is still rising. With PVDD ramping to 3.6 V in 1 ms, the search starts near 2.7 V and the bridge is enabled 17 µs later at about 2.76 V, so the trim is taken at a summing level of about 0.70 V while the loop runs at 0.93 V. That undoes finding 21 and voids the line of the τ stack for supply change between trim and use. Every ramp slower than about 0.9 V in 17 µs is trimmed on a rising rail.
+     - serious
+     - The search starts only after ``pvdd_ok`` has stayed high for a wait set by the two-bit input ``pvdd_wait`` (0, 64, 512 or 4096 clock periods), and any drop restarts the wait. The datasheet gives the slowest PVDD ramp for each setting, and benches with a settled rail use 0.
+     - Open. Neither ``pvdd_ok`` nor ``pvdd_wait`` exists, and the logic bench that checks the wait and its restart is not built (logic_bench in ``signoff/pending``). The recorded run with a 1 ms PVDD ramp, outside CI, is not made.
+   * - 25
+     - The offset budget does not close. σ(Vos) of 0.7 mV for OTA1 alone gives 4.06 mV σ at the load at noise gain 5.8, OTA1's systematic 0.3 mV gives 1.74 mV, and 1 ns of edge asymmetry in the x path, outside the loop, moves the load by 2.30 mV. That is 4.04 + 3 × 4.06 = 16.2 mV before any resistor mismatch, against 15 mV. The landed samples spread from -10.47 to +0.85 mV. With -0.90 mV for sample 7 from a trial run, their mean is -4.0 mV and σ about 4.2 mV, so mean plus 3σ reaches 16.5 mV and a new seed can miss the row.
+     - serious
+     - σ(Vos) of ota_int at most 0.35 mV (an input pair of four times the area). At most 0.5 ns of edge asymmetry over corners in the whole path from ``pwm_in`` to x (the ``en`` gate, the replica's level shifter and in_replica), measured in the offset bench. At the load, systematic at most 3 mV and σ at most 4 mV.
+     - The x-path skew is built. The replica bench puts the ``en`` gate ahead of its level shifter and prints ``x_skew_ns`` at each corner (own row replica_skew), and the offset bench prints it over its samples. Open: the input pair of ota_int is still 60 µm by 2.5 µm (150 µm², σ near 0.45 mV by its netlist comment), offset_mc still lacks sample 7 (stop at 26.30 µs), and the offset run on 8 more seeds outside CI is not made.
+   * - 26
+     - The reset short ties each summing node to the opposite output, so during a short the summing node sits at the output common level (vcm). After release it relaxes to the network's level with C1/Gin, about 0.55 µs or 42 % of the ramp, so the ramp does not run OTA1 at the loop's summing level. At VDD 1.08 V with PVDD 3.6 V the node averages 0.15 V low and spends the first 0.42 µs below 0.75 V. That is three times the shortfall at VDD 1.32 V with PVDD 3.0 V, and the trim cannot absorb it.
+     - serious
+     - Integrator 1 is reset differentially, sp to sn and outp to outn, so its capacitors keep the running common-mode charge and each ramp starts at the loop's summing level. int1_core is redrawn for it.
+     - Open. int1_core, in the schematic and in the drawn core, still resets outn to sp and outp to sn (XRNN, XRPN, XRNP, XRPP). The cal bench reads the summing level only at the end of each ramp (``sum_level_cal_min_v``, ``sum_level_cal_max_v``). Missing is the level over each ramp at both supply crossings, as a row.
+   * - 27
+     - The trim bank of the first cut put ss_cold within 2 codes of the end of the range and its LSB at 2.2 %, not 2.0 %, so rounding alone takes ±1.1 % of the stack. The landed bank (41 fixed units) gives codes 4, 15 and 28 at the three corners.
+     - minor
+     - Kept. The bank is centred again if the passive crossings need it.
+     - The design already carries this bank. cap_trim has 41 fixed units, the search ends at codes 15, 4 and 28 at tt, ss_cold and ff_hot (tau row), 15, 4 and 3 codes from the nearer end (cal_code_margin), and the LSB at ss_cold stays at 2.2 % (``doc/notes/trim-range-ss-cold.md``). The passive crossings with mismatch stay open under trim_range in ``signoff/pending``.
+   * - 28
+     - The search takes the answer of cal_cmp on the same falling edge that drops its gated clock and resets its latch. The bit is then right only if the gate, latch and buffer delays exceed the hold time and clock delay of the flop, a path that the flow cannot see.
+     - minor
+     - The decision is held in a set-reset stage behind the latch until the capture edge has passed.
+     - The set-reset stage is in the design. The SR latch of cal_cmp takes its clear back only after the firing delay, about 35 ns after its clock falls, so q stays steady across the edge at which the logic reads it (``doc/notes/cal_cmp-sampling-instant.md``). Open: the calcmp bench prints no hold margin after the capture edge.
+   * - 29
+     - The sequencing benches hold mid at {pvdd}/2 from its own source while PVDD is 0, so out follows mid through the load and the body diode of the bridge PMOS can feed about 32 mA into the unpowered rail.
+     - minor
+     - The sequencing benches take mid from the PVDD source, as a mid-rail return on the chip would be.
+     - The present benches do not show this case. vddfirst ties mid to vss through 0.1 Ω together with pvdd, and nopower ramps mid from its own source together with PVDD. Open: mid taken from the PVDD source once vddfirst ramps PVDD late (finding 18), judged by the vddfirst and nopower load-current rows.
+   * - 30
+     - ``pvdd_ok`` compares against VREF but had no VREF or bias port.
+     - minor
+     - Ports ``pvdd vref ok vdd vss``, self-biased from VDD with its own start-up, or with an ``ib`` port from bias.
+     - Open. ``pvdd_ok`` and its bench, with start-up at every corner, are not built.
+
+A second reading of the same plan set the measured run costs against the bounds of CI, looking for bounds that the costs cannot hold, steps that undo one another, and changes that would break a met row. Nothing was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The loop at ss_cold with KLU, on shared cores, ended after 6,096 s with 155,773 points, about 1,300 a PWM period. That alone exceeds a 90-minute CI bound before any tighter step control, and trtol 1, which removed the stops of the reproducing deck, costs 1.8 times the points.
+     - serious
+     - The running loop takes at most 700 points a PWM period at every corner, at settings under which the soak benches show no stop. The points go to the switching nodes of the level shifter, gate driver and bridge, so fewer of them and gate edges of a few nanoseconds go together.
+     - Open. The loop bench prints no figure of points per period, the soak benches do not exist, and the README's run table gives no such figure.
+   * - 32
+     - A bound in wall minutes on 8 cores says nothing about a machine with fewer cores. The 726 minutes that the clean-clone run of 2edea1d spent with the cores shared come to about 385 CPU-minutes on idle cores, more than 190 minutes on 2 cores.
+     - serious
+     - Every CI bound also caps the summed run-minutes: 450 once every run ends, 480 with the PVDD-good start, and 520 with the model, logic and flow. ci_budget stays listed until the 180 CPU-minutes are met.
+     - Open. The "all" line of the README's run table sums 503.8 run-minutes over 64 runs, without the three that reached their time-out, and no bound in run-minutes is set. ci_budget stays in ``signoff/pending``.
+   * - 33
+     - Bounds stated as minutes above the previous run depend on where the simulator's stops fall. Any netlist change moves a stop, and a run that used to stop early then runs to its end.
+     - serious
+     - Absolute bounds of 90, 95 and 105 minutes wall.
+     - Open. ``signoff/dogla.toml`` sets a time-out per bench (75 minutes for loop and ripple), and the README gives no bound of 90, 95 or 105 minutes for the whole run.
+   * - 34
+     - A ramp at the running noise gain does not make the extra units of integ2 and lpf redundant. They correct OTA1's bandwidth term N/(ωu·R·C) between the stages (τ1/τ2 of 1.052 to 1.066 at one code), which every ramp of integrator 1 carries. Without them τ2 lands about 5 % and τ3 about 9 % below the target.
+     - serious
+     - The new ramp replaces only the -1.5 % threshold correction. The units stay, and their number is derived again from the fixed-code gaps at each corner and at both supply crossings.
+     - The units are in the design (three in integ2 and five in lpf, ``doc/notes/integ1-bandwidth-tau.md``), and the cal bench prints ``fixed_tau2_gap_pct`` and ``fixed_tau3_gap_pct`` at every corner and crossing. Open: their number derived again once the ramp of finding 21 is built, with rows tau and tau_mc.
+   * - 35
+     - A skew row taken from the offset bench at each corner would add three whole-loop runs, each exposed to the stops of the running loop, for a figure that a 9 µs run gives.
+     - serious
+     - The replica bench, with the ``en`` gate ahead of its level shifter, prints the rising against the falling delay from ``pwm_in`` to x at each corner, with an own row of at most 0.5 ns. The offset bench prints the same skew over its samples.
+     - replica bench (``x_skew_ns`` at each corner, own row replica_skew, at most 0.5 ns in magnitude); offset bench over its eight samples
