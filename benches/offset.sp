@@ -12,14 +12,14 @@ Dogla output offset at zero input
 .param ripple=0
 .include "$ROOT/benches/whole_loop.inc"
 .save v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd)
-+ v(xdut.xfilter.spa) v(xdut.xfilter.sna)
++ v(xdut.xfilter.spa) v(xdut.xfilter.sna) v(xdut.x)
 
 * The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
-.tran 20n 50u 0 10n
+.tran 20n 42.5u 0 10n
 
 .control
 run
 rusage everything
-wrdata offset.txt v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd) v(xdut.xfilter.spa) v(xdut.xfilter.sna)
+wrdata offset.txt v(pwm_in) v(out) v(recv) v(mid) v(pvdd) v(cal_done) i(vvdd) v(xdut.xfilter.spa) v(xdut.xfilter.sna) v(xdut.x)
 .endc
 .end

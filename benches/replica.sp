@@ -1,4 +1,4 @@
-* Dogla input replica: lvl_shift and in_replica into the summing resistors
+* Dogla input replica: en gate, lvl_shift and in_replica into the summing resistors
 
 * SUPPLIES
 Vpvdd pvdd_src 0 pwl(0 0 1u {pvdd})
@@ -12,7 +12,9 @@ Vpwm pwm_src 0 pulse(0 {vdd} 3u 1n 1n 650n 1302.083n)
 Rpwm pwm_src pwm 1k
 
 * DEVICE UNDER TEST
-Xshift pwm cmd cmdb vdd pvdd 0 lvl_shift
+* The enable input is tied to vdd, so the gate passes pwm.
+Xpwmgate pwm_gated pwm vdd vdd 0 sg13g2_and2_1
+Xshift pwm_gated cmd cmdb vdd pvdd 0 lvl_shift
 Xreplica cmd x xb pvdd 0 in_replica
 
 * SUMMING LOADS
@@ -35,7 +37,8 @@ let vh = v(vdd)[n]/2
 let ph = v(pvdd)[n]/2
 
 * MEASURE
-* Output edges are searched from the input crossings of the fourth period.
+* Delays run from pwm ahead of the en gate. Output edges are searched from the
+* input crossings of the fourth period.
 meas tran tin_rise when v(pwm)=$&vh rise=4
 meas tran tin_fall when v(pwm)=$&vh fall=4
 meas tran x_up when v(x)=$&ph rise=1 td=$&tin_rise
@@ -67,6 +70,8 @@ let result = xr*1e9
 echo "x_rise_ns = $&result"
 let result = xf*1e9
 echo "x_fall_ns = $&result"
+let result = (xr - xf)*1e9
+echo "x_skew_ns = $&result"
 let result = max(abs(xr - xf), max(abs(xr - xbf), abs(xf - xbr)))*1e9
 echo "asym_ns = $&result"
 let rpx = (vph - xh)/ixh

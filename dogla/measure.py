@@ -92,6 +92,26 @@ def delays(input_edges, output_edges, limit):
     return np.array(result)
 
 
+def edge_skew(time, inputs, outputs, input_level, output_level, start, stop, limit):
+    """Mean delay of the rising edges less that of the falling edges, input to output of the same sense.
+
+    Every input edge inside the window must be followed by an output edge within limit.
+    """
+    window(time, inputs, start, stop)
+    means = []
+    for rising in (True, False):
+        sense = "rising" if rising else "falling"
+        edges = crossings(time, inputs, input_level, rising)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size == 0:
+            raise MeasureError(f"no {sense} input edge between {start:g} and {stop:g} s")
+        lags = delays(edges, crossings(time, outputs, output_level, rising), limit)
+        if lags.size != edges.size:
+            raise MeasureError(f"{edges.size - lags.size} of {edges.size} {sense} input edges have no output edge within {limit:g} s")
+        means.append(lags.mean())
+    return means[0] - means[1]
+
+
 # TONES
 
 def tone_fit(time, values, frequency, start, stop, harmonics=3):
@@ -110,6 +130,56 @@ def hann_tone(time, values, frequency, start, stop):
     weights = np.hanning(grid.size)
     phasor = np.sum(weights * samples * np.exp(-2j * math.pi * frequency * grid))
     return 2.0 * abs(phasor) / np.sum(weights)
+
+
+def running_integral(time, values, points):
+    """Integral of the piecewise-linear wave from time[0] to each of points, exact between samples."""
+    areas = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    level = np.interp(points, time, values)
+    return areas[index] + (points - time[index]) * (values[index] + level) / 2
+
+
+def moving_average(time, values, period, start, stop, points=1 << 13):
+    """Mean over the period that ends at each point of a uniform grid from start to stop.
+
+    One carrier period removes the carrier and all its harmonics. The wave is needed from
+    start - period on.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if period <= 0 or stop <= start:
+        raise MeasureError(f"moving average of {period:g} s from {start:g} to {stop:g} s")
+    if time.size < 2 or time.size != values.size:
+        raise MeasureError(f"moving average needs a record, got {time.size} times and {values.size} values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("moving average over values that are not finite")
+    window(time, values, start - period, stop)
+    grid = np.linspace(start, stop, points, endpoint=False)
+    averages = (running_integral(time, values, grid) - running_integral(time, values, grid - period)) / period
+    return grid, averages
+
+
+def cycle_tone(grid, samples, frequency):
+    """Amplitude of one tone from a uniform grid that spans exactly one of its periods.
+
+    The grid holds the start of the period and not its end, as moving_average returns it. The
+    mean and every harmonic of the tone fall out exactly.
+    """
+    grid = np.asarray(grid, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if grid.size < 8 or grid.size != samples.size:
+        raise MeasureError(f"a tone needs at least 8 samples, got {grid.size} times and {samples.size} values")
+    steps = np.diff(grid)
+    if np.ptp(steps) > 1e-6 * steps.mean():
+        raise MeasureError("tone samples are not on a uniform grid")
+    cycles = (grid[-1] - grid[0] + steps.mean()) * frequency
+    if abs(cycles - 1) > 1e-6:
+        raise MeasureError(f"tone samples span {cycles:.4f} periods of {frequency:g} Hz, not one")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("tone over values that are not finite")
+    phasor = np.sum(samples * np.exp(-2j * math.pi * np.arange(grid.size) / grid.size))
+    return 2.0 * abs(phasor) / grid.size
 
 
 def ratio_db(numerator, denominator):

@@ -23,7 +23,7 @@ def calibrated(time, v, vdd, start):
 # LOOP
 
 def loop(folder, vdd):
-    start, stop = 35e-6, 165e-6
+    start, stop = 29e-6, 159e-6
     time, v = measure.load_wrdata(folder / "loop.txt", WAVE_NAMES)
     done = calibrated(time, v, vdd, start)
 
@@ -49,24 +49,52 @@ def loop(folder, vdd):
 
 # RIPPLE
 
+CARRIER = 1 / 768e3
+RIPPLE_HZ = 20e3
+SETTLED = 29e-6
+HANN_WINDOW = (36e-6, 136e-6)
+
+
+def carrier_free_tone(time, values):
+    grid, averaged = measure.moving_average(time, values, CARRIER, SETTLED, SETTLED + 1 / RIPPLE_HZ)
+
+    # The carrier-period average passes 20 kHz at sinc(20 kHz / 768 kHz) = 0.9989. It is divided
+    # out so that rail_mv and load_uv are the waves' own amplitudes. The ratio does not change.
+    return measure.cycle_tone(grid, averaged, RIPPLE_HZ) / np.sinc(RIPPLE_HZ * CARRIER)
+
+
 def ripple(folder, vdd):
-    start, stop = 36e-6, 136e-6
     time, v = measure.load_wrdata(folder / "ripple.txt", WAVE_NAMES)
-    calibrated(time, v, vdd, start)
-    rail = measure.hann_tone(time, v["pvdd"], 20e3, start, stop)
-    load = measure.hann_tone(time, v["recv"] - v["mid"], 20e3, start, stop)
+    calibrated(time, v, vdd, SETTLED)
+    rail = carrier_free_tone(time, v["pvdd"])
+    load = carrier_free_tone(time, v["recv"] - v["mid"])
     return dict(rail_mv=rail * 1e3, load_uv=load * 1e6, psrr_db=measure.ratio_db(rail, load))
+
+
+def ripple_windows(folder, vdd):
+    """The ripple run through the carrier-period average and through the earlier Hann window."""
+    time, v = measure.load_wrdata(folder / "ripple.txt", WAVE_NAMES)
+    rail = measure.hann_tone(time, v["pvdd"], RIPPLE_HZ, *HANN_WINDOW)
+    load = measure.hann_tone(time, v["recv"] - v["mid"], RIPPLE_HZ, *HANN_WINDOW)
+    return dict(psrr_db=ripple(folder, vdd)["psrr_db"], hann_psrr_db=measure.ratio_db(rail, load))
 
 
 # OFFSET
 
+OFFSET_NAMES = WAVE_NAMES + ["x"]
+
+
 def offset(folder, vdd):
-    periods = 10
-    start = 36e-6
-    stop = start + periods / 768e3
-    time, v = measure.load_wrdata(folder / "offset.txt", WAVE_NAMES)
+    start = SETTLED
+    stop = start + 10 * CARRIER
+    time, v = measure.load_wrdata(folder / "offset.txt", OFFSET_NAMES)
     calibrated(time, v, vdd, start)
-    return dict(offset_mv=measure.mean(time, v["recv"] - v["mid"], start, stop) * 1e3)
+    pvdd = measure.mean(time, v["pvdd"], start, stop)
+    skew = measure.edge_skew(time, v["pwm_in"], v["x"], vdd / 2, pvdd / 2, start, stop, CARRIER / 4)
+    return dict(
+        offset_mv=measure.mean(time, v["recv"] - v["mid"], start, stop) * 1e3,
+        x_skew_ns=skew * 1e9,
+    )
 
 
 # CALIBRATION
@@ -90,8 +118,8 @@ def stage_fit(time, v, error, start, stop):
 
 
 def cal(folder, vdd):
-    time, v = measure.load_wrdata(folder / "cal.txt", CAL_NAMES + FIXED_NAMES)
-    step_up = 27.5e-6
+    time, v = measure.load_wrdata(folder / "cal.txt", CAL_NAMES + FIXED_NAMES + ["limit"])
+    step_up = 21e-6
     start, stop = step_up - 0.5e-6, time[-1]
     calibrated(time, v, vdd, step_up - 1e-6)
     if stop < step_up + 7.5e-6:
@@ -100,6 +128,7 @@ def cal(folder, vdd):
     code = 0
     for k, name in enumerate(["c0", "c1", "c2", "c3", "c4"]):
         code |= int(np.interp(time[-1], time, v[name]) > vdd / 2) << k
+    limit = int(np.interp(time[-1], time, v["limit"]) > vdd / 2)
 
     # trials: ramp of integrator 1 while drive is high
     rises = measure.crossings(time, v["drive"], vdd / 2, rising=True)
@@ -107,12 +136,13 @@ def cal(folder, vdd):
     if rises.size != 5 or falls.size != 5:
         raise measure.MeasureError(f"expected 5 ramps, found {rises.size} rises and {falls.size} falls")
     spacing = np.diff(rises) * 768e3
-    if np.any(np.abs(spacing - 3) > 0.05):
-        raise measure.MeasureError(f"ramps are {np.round(spacing, 2)} clock periods apart, not 3")
+    if np.any(np.abs(spacing - 2) > 0.05):
+        raise measure.MeasureError(f"ramps are {np.round(spacing, 2)} clock periods apart, not 2")
     levels = [np.interp(fall, time, (v["spa"] + v["sna"]) / 2) for fall in falls]
     v1 = v["v1p"] - v["v1n"]
-    # OTA1 lags the ramp by tens of ns and catches up once drive falls, so the ramp is
-    # read in the hold, where the comparator reads it.
+    # OTA1 lags the ramp by tens of ns and catches up once drive falls. The uncalibrated
+    # figure takes the held ramp, which is free of that lag, while the comparator swaps
+    # as drive falls and reads the lagging ramp.
     ramp = np.interp(falls[0] + 0.25e-6, time, v1) - np.interp(rises[0], time, v1)
     reference = measure.mean(time, v["vref"], rises[0], falls[0])
     tau_middle = 2 * reference * (falls[0] - rises[0]) / ramp
@@ -139,6 +169,7 @@ def cal(folder, vdd):
     return dict(
         code=code,
         code_margin=min(code, CODE_TOP - code),
+        cal_limit=limit,
         tau1_us=tau1 * 1e6,
         tau2_us=tau2 * 1e6,
         tau3_us=tau3 * 1e6,
@@ -159,7 +190,7 @@ def cal(folder, vdd):
     )
 
 
-BENCHES = {"loop": loop, "ripple": ripple, "offset": offset, "cal": cal}
+BENCHES = {"loop": loop, "ripple": ripple, "offset": offset, "cal": cal, "ripple_windows": ripple_windows}
 
 
 def main(argv):

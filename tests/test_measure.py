@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from dogla import measure
+from dogla import measure, pwm
 from dogla.measure import MeasureError
 
 PERIOD = 1 / 768e3
@@ -93,6 +93,54 @@ def test_delays_pick_following_edge():
     assert np.allclose(measure.delays([0.0, 1.0], [0.3, 1.2, 5.0], 0.5), [0.3, 0.2])
 
 
+def pulse_train(count, rise_lag=0.0, fall_lag=0.0, high=1.0):
+    rises, falls = pwm.edges(0.0, 10e3, count * PERIOD)
+    points = pwm.pwl_points([r + rise_lag for r in rises], [f + fall_lag for f in falls], high)
+    return np.array(points).T
+
+
+def skew_case(rise_lag, fall_lag, invert=False):
+    source = pulse_train(20, high=1.2)
+    target = pulse_train(20, rise_lag, fall_lag, high=3.3)
+    time = np.unique(np.concatenate([np.linspace(0, 20 * PERIOD, 4001), source[0], target[0]]))
+    outputs = np.interp(time, *target)
+    if invert:
+        outputs = 3.3 - outputs
+    return time, np.interp(time, *source), outputs
+
+
+@pytest.mark.parametrize("rise_lag, fall_lag", [(3e-9, 2e-9), (2e-9, 3e-9), (1.5e-9, 1.5e-9)])
+def test_edge_skew_sign_and_size(rise_lag, fall_lag):
+    time, inputs, outputs = skew_case(rise_lag, fall_lag)
+    skew = measure.edge_skew(time, inputs, outputs, 0.6, 1.65, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+    assert skew == pytest.approx(rise_lag - fall_lag, abs=1e-15)
+
+
+def test_edge_skew_rejects_an_inverted_output():
+    time, inputs, outputs = skew_case(3e-9, 2e-9, invert=True)
+    with pytest.raises(MeasureError):
+        measure.edge_skew(time, inputs, outputs, 0.6, 1.65, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+
+
+def test_edge_skew_rejects_a_missing_output_pulse():
+    time, inputs, outputs = skew_case(3e-9, 2e-9)
+    outputs[(time > 5 * PERIOD) & (time < 6 * PERIOD)] = 0.0
+    with pytest.raises(MeasureError, match="no output edge within"):
+        measure.edge_skew(time, inputs, outputs, 0.6, 1.65, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+
+
+def test_edge_skew_needs_input_edges():
+    time, inputs, outputs = skew_case(3e-9, 2e-9)
+    with pytest.raises(MeasureError, match="no rising input edge"):
+        measure.edge_skew(time, np.zeros_like(time), outputs, 0.6, 1.65, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+
+
+def test_edge_skew_window_outside_run():
+    time, inputs, outputs = skew_case(3e-9, 2e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.edge_skew(time, inputs, outputs, 0.6, 1.65, 12 * PERIOD, 24 * PERIOD, PERIOD / 4)
+
+
 # TONES
 
 def test_tone_fit_amplitude_and_harmonic():
@@ -114,6 +162,79 @@ def test_hann_tone_rejects_offset():
     time = np.linspace(0, 200e-6, 40001)
     values = 3.0 + 0.1 * np.sin(2 * math.pi * 20e3 * time)
     assert measure.hann_tone(time, values, 20e3, 60e-6, 160e-6) == pytest.approx(0.1, rel=1e-3)
+
+
+def carrier_and_tone(stop, tone=0.005, offset=0.1):
+    """A 30 % duty carrier of 2 V with 1 ns edges, an offset and a 20 kHz tone."""
+    count = int(stop / PERIOD) + 1
+    rises = np.arange(count) * PERIOD + 0.2 * PERIOD
+    points = np.array(pwm.pwl_points(rises, rises + 0.3 * PERIOD, 2.0)).T
+    time = np.unique(np.concatenate([np.linspace(0, stop, 20001), points[0]]))
+    time = time[time <= stop]
+    values = np.interp(time, *points) + offset + tone * np.sin(2 * math.pi * 20e3 * time + 0.7)
+    return time, values
+
+
+def test_moving_average_removes_the_carrier():
+    time, values = carrier_and_tone(100e-6, tone=0.0)
+    grid, averaged = measure.moving_average(time, values, PERIOD, 20e-6, 70e-6)
+    assert grid[0] == 20e-6 and grid[-1] < 70e-6
+    assert np.allclose(averaged, 0.3 * 2.0 + 0.1, atol=1e-9)
+
+
+def test_moving_average_and_one_cycle_tone():
+    time, values = carrier_and_tone(100e-6)
+    grid, averaged = measure.moving_average(time, values, PERIOD, 29e-6, 79e-6)
+    passed = np.sinc(20e3 * PERIOD)
+    assert measure.cycle_tone(grid, averaged, 20e3) == pytest.approx(0.005 * passed, rel=1e-5)
+
+
+def test_moving_average_needs_a_period_before_the_window():
+    time, values = carrier_and_tone(100e-6)
+    measure.moving_average(time, values, PERIOD, 1.01 * PERIOD, 50e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.moving_average(time, values, PERIOD, 0.99 * PERIOD, 50e-6)
+
+
+def test_moving_average_window_past_the_run():
+    time, values = carrier_and_tone(60e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.moving_average(time, values, PERIOD, 29e-6, 79e-6)
+
+
+def test_moving_average_rejects_garbled_records():
+    with pytest.raises(MeasureError, match="record"):
+        measure.moving_average(np.array([0.0]), np.array([1.0]), PERIOD, 0, 1e-6)
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.moving_average(time, np.where(time > 5e-6, np.nan, 1.0), PERIOD, 2e-6, 8e-6)
+    with pytest.raises(MeasureError):
+        measure.moving_average(time, time, 0.0, 2e-6, 8e-6)
+
+
+def test_cycle_tone_rejects_offset_and_harmonics():
+    grid = 3e-6 + np.arange(1000) * 50e-6 / 1000
+    phase = 2 * math.pi * 20e3 * grid
+    samples = 3.0 + 0.1 * np.sin(phase + 0.3) + 0.05 * np.cos(2 * phase) + 0.02 * np.sin(5 * phase)
+    assert measure.cycle_tone(grid, samples, 20e3) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_cycle_tone_needs_exactly_one_period():
+    grid = np.arange(1000) * 75e-6 / 1000
+    with pytest.raises(MeasureError, match="periods"):
+        measure.cycle_tone(grid, np.sin(2 * math.pi * 20e3 * grid), 20e3)
+
+
+def test_cycle_tone_rejects_garbled_grids():
+    grid = np.arange(1000) * 50e-6 / 1000
+    with pytest.raises(MeasureError, match="uniform"):
+        measure.cycle_tone(grid ** 1.01, np.ones_like(grid), 20e3)
+    with pytest.raises(MeasureError, match="8 samples"):
+        measure.cycle_tone(grid[:4], np.ones(4), 20e3)
+    with pytest.raises(MeasureError, match="8 samples"):
+        measure.cycle_tone(grid, np.ones(10), 20e3)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.cycle_tone(grid, np.full_like(grid, np.nan), 20e3)
 
 
 def test_ratio_db_sign_and_scale():

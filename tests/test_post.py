@@ -72,22 +72,115 @@ def test_loop_fails_on_missing_file(tmp_path):
         post.loop(tmp_path, VDD)
 
 
+def ripple_load(time, amplitude=0.002):
+    carrier = 0.05 * np.sin(2 * math.pi * 768e3 * time) + 0.02 * np.sin(2 * math.pi * 1536e3 * time + 0.4)
+    return -0.007 + amplitude * np.sin(2 * math.pi * 20e3 * time + 1.0) + carrier
+
+
 def test_ripple_rejection(tmp_path, grid):
-    load = 0.002 * np.sin(2 * math.pi * 20e3 * grid + 1.0)
+    waves = loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1)
+    write(tmp_path / "ripple.txt", grid, waves)
+    figures = post.ripple(tmp_path, VDD)
+    assert figures["rail_mv"] == pytest.approx(100.0, rel=1e-4)
+    assert figures["load_uv"] == pytest.approx(2000.0, rel=1e-4)
+    assert figures["psrr_db"] == pytest.approx(33.9794, abs=0.001)
+
+
+def test_ripple_is_read_after_the_loop_settles(tmp_path, grid):
+    # a second 20 kHz tone that ends before the window must not count
+    load = ripple_load(grid) + np.where(grid < 27.5e-6, 0.002 * np.sin(2 * math.pi * 20e3 * grid), 0.0)
     write(tmp_path / "ripple.txt", grid, loop_waves(grid, modulation=0.0, load=load, ripple=0.1))
-    assert post.ripple(tmp_path, VDD)["psrr_db"] == pytest.approx(33.979, abs=0.02)
+    assert post.ripple(tmp_path, VDD)["load_uv"] == pytest.approx(2000.0, rel=1e-3)
 
 
-def test_offset_sign(tmp_path, grid):
-    carrier = 0.05 * np.sign(np.sin(2 * math.pi * 768e3 * grid))
-    write(tmp_path / "offset.txt", grid, loop_waves(grid, modulation=0.0, load=-0.007 + carrier))
+def test_ripple_fails_on_a_run_that_stopped_early(tmp_path, grid):
+    keep = grid < 78e-6
+    waves = loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1)
+    write(tmp_path / "ripple.txt", grid[keep], [w[keep] for w in waves])
+    with pytest.raises(MeasureError, match="outside"):
+        post.ripple(tmp_path, VDD)
+
+
+def test_ripple_fails_without_calibration(tmp_path, grid):
+    waves = loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1, done_at=30e-6)
+    write(tmp_path / "ripple.txt", grid, waves)
+    with pytest.raises(MeasureError, match="calibration"):
+        post.ripple(tmp_path, VDD)
+
+
+def test_ripple_windows_reads_both(tmp_path, grid):
+    write(tmp_path / "ripple.txt", grid, loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1))
+    figures = post.ripple_windows(tmp_path, VDD)
+    assert figures["psrr_db"] == pytest.approx(33.9794, abs=0.001)
+    assert figures["hann_psrr_db"] == pytest.approx(33.9794, abs=0.01)
+
+
+def test_ripple_windows_needs_the_long_run(tmp_path, grid):
+    keep = grid < 79.5e-6
+    waves = loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1)
+    write(tmp_path / "ripple.txt", grid[keep], [w[keep] for w in waves])
+    with pytest.raises(MeasureError, match="outside"):
+        post.ripple_windows(tmp_path, VDD)
+
+
+# OFFSET
+
+def offset_case(time, rise_lag=3e-9, fall_lag=2e-9):
+    """Zero-input waves with pwm_in and x as 1 ns ramps, x delayed by rise_lag and fall_lag."""
+    rises, falls = pwm.edges(0.0, 10e3, time[-1])
+    source = np.array(pwm.pwl_points(rises, falls, VDD)).T
+    target = np.array(pwm.pwl_points([r + rise_lag for r in rises], [f + fall_lag for f in falls], PVDD)).T
+    time = np.unique(np.concatenate([time, source[0], target[0]]))
+    time = time[time <= 43e-6]
+    carrier = 0.05 * np.sign(np.sin(2 * math.pi * 768e3 * time))
+    waves = loop_waves(time, modulation=0.0, load=-0.007 + carrier)
+    waves[0] = np.interp(time, *source)
+    return time, waves + [np.interp(time, *target)]
+
+
+@pytest.fixture
+def offset_grid():
+    return np.arange(0, 43e-6, 5e-9)
+
+
+def test_offset_sign(tmp_path, offset_grid):
+    write(tmp_path / "offset.txt", *offset_case(offset_grid))
     assert post.offset(tmp_path, VDD)["offset_mv"] == pytest.approx(-7.0, abs=0.1)
+
+
+@pytest.mark.parametrize("rise_lag, fall_lag", [(3e-9, 2e-9), (2e-9, 3e-9)])
+def test_offset_x_skew(tmp_path, offset_grid, rise_lag, fall_lag):
+    write(tmp_path / "offset.txt", *offset_case(offset_grid, rise_lag, fall_lag))
+    assert post.offset(tmp_path, VDD)["x_skew_ns"] == pytest.approx(1e9 * (rise_lag - fall_lag), abs=1e-6)
+
+
+def test_offset_fails_without_x_edges(tmp_path, offset_grid):
+    time, waves = offset_case(offset_grid)
+    waves[-1] = np.full_like(time, PVDD)
+    write(tmp_path / "offset.txt", time, waves)
+    with pytest.raises(MeasureError, match="no output edge"):
+        post.offset(tmp_path, VDD)
+
+
+def test_offset_fails_without_the_x_column(tmp_path, offset_grid):
+    time, waves = offset_case(offset_grid)
+    write(tmp_path / "offset.txt", time, waves[:-1])
+    with pytest.raises(MeasureError, match="columns"):
+        post.offset(tmp_path, VDD)
+
+
+def test_offset_fails_on_a_run_that_stopped_early(tmp_path, offset_grid):
+    time, waves = offset_case(offset_grid)
+    keep = time < 41e-6
+    write(tmp_path / "offset.txt", time[keep], [w[keep] for w in waves])
+    with pytest.raises(MeasureError, match="outside"):
+        post.offset(tmp_path, VDD)
 
 
 # CALIBRATION
 
 PERIOD = 1 / 768e3
-STEP = 27.5e-6
+STEP = 21e-6
 R_UNIT = 318e3
 
 
@@ -96,9 +189,9 @@ def integrate(time, values):
 
 
 def stages(time, error, tau1, tau2, tau3, k2, drift=2e3, v3_start=0.02):
-    """Open-loop filter outputs from reset release at 26.2 us, v3 still settling at the step."""
-    live = time >= 26.2e-6
-    v1 = np.where(live, integrate(time, error) / tau1 + drift * (time - 26.2e-6), 0.0)
+    """Open-loop filter outputs from reset release at 19.7 us, v3 still settling at the step."""
+    live = time >= 19.7e-6
+    v1 = np.where(live, integrate(time, error) / tau1 + drift * (time - 19.7e-6), 0.0)
     v2 = np.where(live, integrate(time, v1) / tau2, 0.0)
     v3 = np.zeros_like(time)
     level = v3_start
@@ -112,20 +205,20 @@ def stages(time, error, tau1, tau2, tau3, k2, drift=2e3, v3_start=0.02):
     return v1, v2, v3
 
 
-def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_ohm=1e3, lag=0.0):
+def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_ohm=1e3, lag=0.0, limit=0):
     drive = np.zeros_like(time)
     ramp = np.zeros_like(time)
     for k in range(5):
-        rise = 5.2e-6 + 3 * k * PERIOD
+        rise = 5.2e-6 + 2 * k * PERIOD
         on = (time >= rise) & (time < rise + PERIOD)
         drive[on] = VDD
         ramp[on] = 2 * 0.6 * np.maximum(time[on] - rise - lag, 0) / tau_middle
-        hold = (time >= rise + PERIOD) & (time < rise + 2 * PERIOD)
+        hold = (time >= rise + PERIOD) & (time < rise + 1.5 * PERIOD)
         ramp[hold] = 2 * 0.6 * PERIOD / tau_middle
 
     error = delta * np.clip((time - STEP) / 10e-9, 0, 1) - 2 * delta * np.clip((time - STEP - 4e-6) / 10e-9, 0, 1)
     v1, v2, v3 = stages(time, error, *main)
-    v1 = np.where(time < 26.2e-6, ramp, v1)
+    v1 = np.where(time < 19.7e-6, ramp, v1)
     f1, f2, f3 = stages(time, error, *fixed)
 
     half = np.full_like(time, PVDD / 2)
@@ -139,15 +232,16 @@ def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_oh
     fmid = (mid * (R_UNIT + switch_ohm) + 10 * fspa) / (R_UNIT + switch_ohm + 10)
     fmp = fspa + (fmid - fspa) * share
     bits = [np.full_like(time, VDD * ((code >> k) & 1)) for k in (4, 3, 2, 1, 0)]
-    done = np.where(time > 26.2e-6, VDD, 0.0)
+    done = np.where(time > 19.7e-6, VDD, 0.0)
     return [half, half, mid, half, vref, done, drive,
             v1 / 2, -v1 / 2, v2 / 2, -v2 / 2, v3 / 2, -v3 / 2, level, level, *bits,
-            fcp1, fcn1, fmid, fmp, fspa, f1 / 2, -f1 / 2, f2 / 2, -f2 / 2, f3 / 2, -f3 / 2]
+            fcp1, fcn1, fmid, fmp, fspa, f1 / 2, -f1 / 2, f2 / 2, -f2 / 2, f3 / 2, -f3 / 2,
+            np.where(time > 19.7e-6, VDD * limit, 0.0)]
 
 
 @pytest.fixture
 def cal_grid():
-    return np.arange(0, 35.5e-6, 2e-9)
+    return np.arange(0, 30e-6, 2e-9)
 
 
 MAIN = (3.25e-6, 3.10e-6, 3.20e-6, 0.95)
@@ -191,12 +285,13 @@ def test_cal_k2_is_not_fooled_by_a_settling_baseline(tmp_path, cal_grid):
     assert post.cal(tmp_path, VDD)["k2"] == pytest.approx(1.0, rel=2e-3)
 
 
-@pytest.mark.parametrize("code, margin", [(2, 2), (29, 2), (0, 0), (16, 15)])
-def test_cal_code_margin_to_the_nearer_end(tmp_path, cal_grid, code, margin):
-    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, code=code))
+@pytest.mark.parametrize("code, margin, limit", [(2, 2, 0), (29, 2, 0), (0, 0, 1), (31, 0, 1), (16, 15, 0)])
+def test_cal_code_margin_to_the_nearer_end(tmp_path, cal_grid, code, margin, limit):
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, code=code, limit=limit))
     figures = post.cal(tmp_path, VDD)
     assert figures["code"] == code
     assert figures["code_margin"] == margin
+    assert figures["cal_limit"] == limit
 
 
 def test_cal_needs_five_ramps(tmp_path, cal_grid):
@@ -211,8 +306,8 @@ def test_cal_rejects_ramps_at_the_wrong_spacing(tmp_path, cal_grid):
     waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
     shifted = np.zeros_like(cal_grid)
     for k in range(5):
-        rise = 5.2e-6 + 2 * k * PERIOD
-        shifted[(cal_grid >= rise) & (cal_grid < rise + PERIOD / 2)] = VDD
+        rise = 5.2e-6 + 3 * k * PERIOD
+        shifted[(cal_grid >= rise) & (cal_grid < rise + PERIOD)] = VDD
     waves[6] = shifted
     write(tmp_path / "cal.txt", cal_grid, waves)
     with pytest.raises(MeasureError, match="apart"):
@@ -220,7 +315,7 @@ def test_cal_rejects_ramps_at_the_wrong_spacing(tmp_path, cal_grid):
 
 
 def test_cal_fails_on_a_run_that_stopped_early(tmp_path, cal_grid):
-    keep = cal_grid < 30e-6
+    keep = cal_grid < 27e-6
     waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
     write(tmp_path / "cal.txt", cal_grid[keep], [w[keep] for w in waves])
     with pytest.raises(MeasureError, match="before both steps"):
