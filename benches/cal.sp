@@ -23,7 +23,7 @@ Vhalf half_src 0 pwl(0 0 2u {pvdd/2})
 Rx half_src x 100
 Rxb half_src xb 100
 Rout half_src out 100
-Vmid mid_src half_src pwl(0 0 27.5u 0 27.51u 0.04 31.5u 0.04 31.51u -0.04)
+Vmid mid_src half_src pwl(0 0 21u 0 21.01u 0.04 25u 0.04 25.01u -0.04)
 Rmid mid_src mid 0.1
 
 * INPUTS
@@ -35,16 +35,18 @@ Vref vref_src 0 pwl(0 0 2u 0.6)
 Rref vref_src vref 1k
 
 * FILTER UNDER TEST, WITH THE SEARCH
-Xdut x xb mid out clk rst_n vref q en_hv cal_done vdd pvdd 0 loop_filter
+Xdut x xb mid out clk rst_n vref q en en_hv cal_done cal_limit vdd pvdd 0 loop_filter
 Xload q drv drvb vdd pvdd 0 lvl_shift
 Cen en_hv 0 20f
+Cenlv en 0 5f
 Ccal cal_done 0 10f
+Climit cal_limit 0 10f
 
 * SECOND FILTER AT THE MIDDLE CODE
 * The same stages with the code held at 10000 and the loop enabled, released from reset
 * together with the first. Its sum_net A takes mid through 10 ohm, so that the drop gives
 * the current of the one input resistor and with it the T-switch resistance.
-Vfrst frst_src 0 pwl(0 {vdd} 26.2u {vdd} 26.201u 0)
+Vfrst frst_src 0 pwl(0 {vdd} 19.7u {vdd} 19.701u 0)
 Rfrst frst_src frst 1k
 Rfmid mid fmid 10
 Xfbias vdd 0 fib1 fib2 fib3 fib4 bias
@@ -65,14 +67,14 @@ Cfw1n fv1n 0 10f
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n)
 + v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 + v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa)
-+ v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n)
++ v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit)
 * The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
-.tran 20n 35.5u 0 10n
+.tran 20n 29u 0 10n
 
 .control
 run
 rusage everything
 rusage totiter
-wrdata cal.txt v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0) v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa) v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n)
+wrdata cal.txt v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0) v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa) v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit)
 .endc
 .end

@@ -2,7 +2,7 @@ calibration comparator decisions at +/-2 mV around the divider threshold, with e
 
 .param vcm = {0.55*vdd}
 .param period = {1/768k}
-.param trial = {3*period}
+.param trial = {2*period}
 .param tstart = 2u
 .param rsource = 10k
 .param rtop = 23.01k
@@ -31,8 +31,8 @@ calibration comparator decisions at +/-2 mV around the divider threshold, with e
 Vsupply supply 0 pwl(0 0 1u {vdd})
 Rsupply supply vdd 1
 Vgnd vss 0 0
-* High for half a period in three, as the gated clock is in the second half of the hold
-* period of each trial.
+* High for half a period in two, as the gated clock is in the first half of the hold
+* period of each two-period trial.
 Vclock clksrc 0 pulse(0 {vdd} {tstart} 1n 1n {period/2 - 1n} {trial})
 Rclock clksrc clk 1k
 
@@ -67,18 +67,18 @@ save v(q) v(vdd) i(Vsupply)
 * The step is capped at 2 ns instead of the 0.5 ns that the print step implies, which
 * costs a quarter. At 10 ns the first step into a clock edge ran away at ss_cold
 * (doc/notes/sim-newton-runaway.md).
-tran 0.5n 29u 0 2n
+tran 0.5n 18.6u 0 2n
 
 * DECISIONS
 * q is read 300 ns after each rising edge, and again just before the falling edge, where
-* the logic reads it at the end of the hold period. The latch is cleared once the clock
+* the logic reads it in the middle of the hold period. The latch is cleared once the clock
 * has been low for the firing delay.
 meas tran vdd_level avg v(vdd) from=1.5u to=1.9u
-meas tran isupply avg i(Vsupply) from=1.9u to=28.9u
+meas tran isupply avg i(Vsupply) from=1.9u to=18.5u
 let half = vdd_level / 2
 let tstart = 2u
 let period = 1 / 768k
-let trial = 3 * period
+let trial = 2 * period
 compose expect values 0 1 0 1 0 1 0
 let errors = 0
 let edge = 0

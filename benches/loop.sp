@@ -12,7 +12,7 @@ Dogla whole loop at modulation 0.8 and 10 kHz
 + v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 
 * The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
-.tran 20n 166u 0 10n
+.tran 20n 159.5u 0 10n
 
 .control
 run

@@ -29,7 +29,7 @@ Lcoil out coil 10u
 Rcoil coil recv 2.41
 Rrecv recv mid 32
 
-Xdut pwm_in clk rst_n vref mid out cal_done vdd pvdd 0 dogla
+Xdut pwm_in clk rst_n vref mid out cal_done cal_limit vdd pvdd 0 dogla
 
 .save v(pvdd) i(lcoil)
 + v(xdut.xfilter.xsuma.fxp) v(xdut.xfilter.xsuma.fon) v(xdut.xfilter.xsuma.fhn)

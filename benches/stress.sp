@@ -12,7 +12,7 @@ Dogla device voltages over power-up, reset, calibration and running
 * Every node is saved, because the post-processing reads the terminals of every MOS device.
 * The run ends past the negative peak of the 10 kHz input, so both extremes of the duty cycle are seen.
 * The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
-.tran 20n 80u 0 10n
+.tran 20n 76u 0 10n
 
 .control
 set filetype=binary

@@ -32,12 +32,13 @@ Lcoil out coil 10u
 Rcoil coil recv 2.41
 Rrecv recv mid 32
 
-Xdut pwm_in clk rst_n vref mid out cal_done vdd pvdd 0 dogla
+Xdut pwm_in clk rst_n vref mid out cal_done cal_limit vdd pvdd 0 dogla
 Ccal cal_done 0 10f
+Climit cal_limit 0 10f
 
 * Every node is saved, because the post-processing reads the terminals of every MOS device.
 * The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
-.tran 20n 32u 0 10n
+.tran 20n 25.5u 0 10n
 
 .control
 set filetype=binary

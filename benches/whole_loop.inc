@@ -4,7 +4,7 @@ Vvdd vdd_src 0 pwl(0 0 2u {vdd})
 Rvdd vdd_src vdd 1
 Cvdd vdd 0 100n
 Vpvdd pvdd_dc 0 pwl(0 0 2u {pvdd})
-Vripple pvdd_src pvdd_dc sin(0 {ripple} 20k 26u)
+Vripple pvdd_src pvdd_dc sin(0 {ripple} 20k 20u)
 Rpvdd pvdd_src pvdd 50m
 Cpvdd pvdd 0 1u
 Vmid mid_src 0 pwl(0 0 2u {pvdd/2})
@@ -24,5 +24,6 @@ Lcoil out coil 10u
 Rcoil coil recv 2.41
 Rrecv recv mid 32
 
-Xdut pwm_in clk rst_n vref mid out cal_done vdd pvdd 0 dogla
+Xdut pwm_in clk rst_n vref mid out cal_done cal_limit vdd pvdd 0 dogla
 Ccal cal_done 0 10f
+Climit cal_limit 0 10f

@@ -7,8 +7,10 @@
 * The inverter is slowed by a capacitor on swap_n rather than by long channels. A long pmos
 * still on at the fast rst_p edge dumps its channel charge into swap_n and drives it about
 * 0.5 V beyond the rails, over the lv rating of the nmos.
-XMK1N clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
-XMK1P clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos for a mid-rail trip point
+XMK1N clk_n clk nand_k vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pair of the nand, doubled width
+XMK1S nand_k wait_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pair of the nand, doubled width
+XMK1P clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parallel pull-up, opens the resets at once when clk falls
+XMK1Q clk_n wait_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parallel pull-up of the nand
 XMK2N rst_p clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives four reset gates
 XMK2P rst_p clk_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
 XMK3N swap_n rst_p vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; L 0.5u, with XCS holds the swap back about 1 ns after the resets
@@ -18,6 +20,17 @@ XMK4N clk_p swap_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives eight wide sw
 XMK4P clk_p swap_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
 XMK5N clk_pb clk_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives eight wide switch gates
 XMK5P clk_pb clk_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the nmos
+
+* SWAP DELAY
+* The gated clock rises as drive falls, while OTA1 still lags the end of the ramp by
+* about 35 ns. The resets open and the capacitors swap only once wait_p has followed clk
+* through about 120 ns of RC, when v1 has settled. The falling edge is not delayed.
+XMW1N clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic, keeps the RC off the kit gate
+XMW1P clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
+XRW clk_b wait_rc vss rppd w=0.5u l=190u ; about 100 kohm, precision not needed
+XCW wait_rc vss cap_cmim w=34u l=34u ; about 1.7 pF, tau near 170 ns with XRW
+XMW2N wait_p wait_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
+XMW2P wait_p wait_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
 
 * FIRING DELAY
 * The latch fires about 35 ns after the swap, once both preamplifier stages have settled.
@@ -180,5 +193,8 @@ XCN8 hold_n vss cap_cmim w=2.6u l=2.6u ; matched to XCN7
 XCN9 nand_n1 vss cap_cmim w=2.6u l=2.6u ; about 10 fF on each stack node of the SR latch
 XCN10 nand_n2 vss cap_cmim w=2.6u l=2.6u ; about 10 fF
 XCN11 nand_n3 vss cap_cmim w=2.6u l=2.6u ; about 10 fF
+XCN12 clk_b vss cap_cmim w=3.6u l=3.6u ; about 20 fF ahead of the swap delay
+XCN13 wait_p vss cap_cmim w=3.6u l=3.6u ; about 20 fF, several times the next gate
+XCN14 nand_k vss cap_cmim w=2.6u l=2.6u ; about 10 fF on the stack node of the clock nand
 
 .ends cal_cmp

@@ -1,4 +1,4 @@
-.subckt loop_filter x xb mid out clk rst_n vref q en_hv cal_done vdd pvdd vss
+.subckt loop_filter x xb mid out clk rst_n vref q en en_hv cal_done cal_limit vdd pvdd vss
 
 * REFERENCES
 Xbias vdd vss ib1 ib2 ib3 ib4 bias
@@ -24,11 +24,12 @@ Xcmp v2p v2n v3p v3n short23 q qb ib4 vdd vss cmp_ct
 Xlsen en en_hv runb vdd pvdd vss lvl_shift
 
 * CALIBRATION COMPARATOR
-* Its clock runs only in the second half of the hold period of a trial. Clocked while
-* integrator 1 is shorted, its sampling network pushed the shorted outputs below vss
-* at every decision. The swap waits for the falling clk edge, because OTA1 still lags
-* the ramp by 14 to 19 mV when drive falls.
-Xclkgate cmp_clk clk_buf drive en short1 vdd vss sg13g2_nor4_1
+* Its clock runs only in the first half of the hold period of a trial, and the logic
+* takes its answer at the falling clk edge. Clocked while integrator 1 is shorted, its
+* sampling network pushed the shorted outputs below vss at every decision. drive is an
+* input of the gate, so the comparator's swap delay starts only once the ramp has stopped.
+Xclkinv clk_n clk_buf vdd vss sg13g2_inv_1
+Xclkgate cmp_clk clk_n drive en short1 vdd vss sg13g2_nor4_1
 Xccmp v1p v1n tp tn cmp_clk cmp_q vdd vss cal_cmp
 
 * SEARCH LOGIC
@@ -38,9 +39,9 @@ Xbclk clk_buf clk vdd vss sg13g2_buf_1
 Xbrst rst_buf rst_n vdd vss sg13g2_buf_1
 Xbcmp cmp_buf cmp_q vdd vss sg13g2_buf_1
 Aadc [clk_buf rst_buf cmp_buf] [dclk drst dcmp] dogla_to_logic
-Alogic [dclk drst dcmp] [dc4 dc3 dc2 dc1 dc0 dshort1 dshort23 dcal ddrive den ddone] dogla_cal_sar
-Adac [dc4 dc3 dc2 dc1 dc0 dshort1 dshort23 dcal ddrive den ddone]
-+ [lc4 lc3 lc2 lc1 lc0 lshort1 lshort23 lcal ldrive len ldone] dogla_to_analog
+Alogic [dclk drst dcmp] [dc4 dc3 dc2 dc1 dc0 dshort1 dshort23 dcal ddrive den ddone dlimit] dogla_cal_sar
+Adac [dc4 dc3 dc2 dc1 dc0 dshort1 dshort23 dcal ddrive den ddone dlimit]
++ [lc4 lc3 lc2 lc1 lc0 lshort1 lshort23 lcal ldrive len ldone llimit] dogla_to_analog
 Xbc4 c4 lc4 vdd vss sg13g2_buf_2   ; six bank switches on each code line
 Xbc3 c3 lc3 vdd vss sg13g2_buf_2
 Xbc2 c2 lc2 vdd vss sg13g2_buf_2
@@ -52,6 +53,7 @@ Xbcal cal lcal vdd vss sg13g2_buf_2   ; twelve series switches
 Xbdrv drive ldrive vdd vss sg13g2_buf_1
 Xben en len vdd vss sg13g2_buf_1
 Xbdone cal_done ldone vdd vss sg13g2_buf_1
+Xblimit cal_limit llimit vdd vss sg13g2_buf_1
 
 * DECOUPLING
 XCdec1 vdd vss cap_cmim w=70u l=70u   ; 7.4 pF across vdd against the comparator edges

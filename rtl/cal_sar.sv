@@ -11,18 +11,19 @@ module cal_sar (
     output logic       cal,
     output logic       drive,
     output logic       en,
-    output logic       done
+    output logic       done,
+    output logic       limit
 );
 
     logic [4:0] code_q;
-    logic       short1_q, short23_q, cal_q, drive_q, en_q, done_q;
+    logic       short_q, hold_q, short23_q, cal_q, drive_q, en_q, done_q;
+    logic       decided;
 
-    typedef enum logic [2:0] {
-        SHORT  = 3'd0,
-        RAMP   = 3'd1,
-        HOLD   = 3'd2,
-        FINISH = 3'd3,
-        RUN    = 3'd4
+    typedef enum logic [1:0] {
+        SHORT = 2'd0,
+        RAMP  = 2'd1,
+        HOLD  = 2'd2,
+        RUN   = 2'd3
     } phase_t;
 
     logic   [1:0] sync;
@@ -39,13 +40,15 @@ module cal_sar (
     end
     assign rst_sync_n = sync[1];
 
-    // SEARCH
+    // TRIAL SEQUENCE
+    // A trial is two periods: the ramp, then the hold with the decision in its
+    // first half and the short in its second.
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             phase     <= SHORT;
             bit_index <= 3'd4;
-            code_q    <= 5'b10000;
-            short1_q  <= 1'b1;
+            short_q   <= 1'b1;
+            hold_q    <= 1'b0;
             short23_q <= 1'b1;
             cal_q     <= 1'b1;
             drive_q   <= 1'b0;
@@ -54,43 +57,52 @@ module cal_sar (
         end else begin
             case (phase)
                 SHORT: begin
-                    phase    <= RAMP;
-                    short1_q <= 1'b0;
-                    drive_q  <= 1'b1;
+                    phase   <= RAMP;
+                    short_q <= 1'b0;
+                    drive_q <= 1'b1;
                 end
 
                 RAMP: begin
                     phase   <= HOLD;
+                    hold_q  <= 1'b1;
                     drive_q <= 1'b0;
                 end
 
                 HOLD: begin
-                    // A ramp under the threshold means the capacitor is too large.
-                    if (!cmp) code_q[bit_index] <= 1'b0;
-
+                    hold_q <= 1'b0;
                     if (bit_index == 3'd0) begin
-                        phase    <= FINISH;
-                        short1_q <= 1'b1;
+                        phase     <= RUN;
+                        short23_q <= 1'b0;
+                        cal_q     <= 1'b0;
+                        en_q      <= 1'b1;
+                        done_q    <= 1'b1;
                     end else begin
-                        phase                 <= SHORT;
-                        short1_q              <= 1'b1;
-                        bit_index             <= bit_index - 3'd1;
-                        code_q[bit_index - 1] <= 1'b1;
+                        phase     <= RAMP;
+                        drive_q   <= 1'b1;
+                        bit_index <= bit_index - 3'd1;
                     end
-                end
-
-                // Clear the last ramp before the loop takes over.
-                FINISH: begin
-                    phase     <= RUN;
-                    short1_q  <= 1'b0;
-                    short23_q <= 1'b0;
-                    cal_q     <= 1'b0;
-                    en_q      <= 1'b1;
-                    done_q    <= 1'b1;
                 end
 
                 default: phase <= RUN;
             endcase
+        end
+    end
+
+    // DECISION
+    // The comparator is clocked while clk is high in the hold, and its answer is
+    // taken at the falling edge. The next bit is set at the same edge, while
+    // integrator 1 is shorted.
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            code_q  <= 5'b10000;
+            decided <= 1'b0;
+        end else begin
+            decided <= hold_q;
+            if (hold_q) begin
+                // A ramp under the threshold means the capacitor is too large.
+                if (!cmp) code_q[bit_index] <= 1'b0;
+                if (bit_index != 3'd0) code_q[bit_index - 1] <= 1'b1;
+            end
         end
     end
 
@@ -99,11 +111,13 @@ module cal_sar (
     // low from power-up gives the flops no edge, so without this the analog side would
     // see undefined levels until the first clock edge.
     assign code    = rst_n ? code_q : 5'b10000;
-    assign short1  = short1_q | ~rst_n;
+    // Only one input of short1 changes at any clock edge, so it cannot glitch.
+    assign short1  = short_q | (hold_q & decided) | ~rst_n;
     assign short23 = short23_q | ~rst_n;
     assign cal     = cal_q | ~rst_n;
     assign drive   = drive_q & rst_n;
     assign en      = en_q & rst_n;
     assign done    = done_q & rst_n;
+    assign limit   = done_q & rst_n & (code_q == 5'd0 || code_q == 5'd31);
 
 endmodule
