@@ -29,8 +29,12 @@ XMW1N clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic, k
 XMW1P clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
 XRW clk_b wait_rc vss rppd w=0.5u l=190u ; about 100 kohm, precision not needed
 XCW wait_rc vss cap_cmim w=34u l=34u ; about 1.7 pF, tau near 170 ns with XRW
-XMW2N wait_p wait_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
-XMW2P wait_p wait_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
+XMW2N wait_a wait_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum-size logic
+XMW2P wait_a wait_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
+XMW3N wait_b wait_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sharpens the slow edge of wait_a
+XMW3P wait_b wait_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos
+XMW4N wait_p wait_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the clock nand with a sharp edge
+XMW4P wait_p wait_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the nmos
 
 * FIRING DELAY
 * The latch fires about 35 ns after the swap, once both preamplifier stages have settled.
@@ -194,7 +198,8 @@ XCN9 nand_n1 vss cap_cmim w=2.6u l=2.6u ; about 10 fF on each stack node of the 
 XCN10 nand_n2 vss cap_cmim w=2.6u l=2.6u ; about 10 fF
 XCN11 nand_n3 vss cap_cmim w=2.6u l=2.6u ; about 10 fF
 XCN12 clk_b vss cap_cmim w=3.6u l=3.6u ; about 20 fF ahead of the swap delay
-XCN13 wait_p vss cap_cmim w=3.6u l=3.6u ; about 20 fF, several times the next gate
+XCN13 wait_a vss cap_cmim w=3.6u l=3.6u ; about 20 fF, several times the next gate
+XCN15 wait_b vss cap_cmim w=2.6u l=2.6u ; about 10 fF
 XCN14 nand_k vss cap_cmim w=2.6u l=2.6u ; about 10 fF on the stack node of the clock nand
 
 .ends cal_cmp

@@ -22,7 +22,7 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 | int1_core | sp sn outp outn vcm ib rst b0 b1 b2 b3 b4 vdd vss | ota_int, both cap_trim sides and the reset switches of the first integrator |
 | ota_lp | inp inn outp outn vcm ib vdd vss | single-stage folded-cascode fully differential OTA of the summing low-pass, CMFB on two degenerated sense pairs that draw no current from the outputs |
 | cmp_ct | ap an bp bn rst q qb ib vdd vss | continuous-time comparator summing v2 and v3 on two matched pairs, with an output latch held at q low while rst is high |
-| cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a two-stage preamplifier with output offset storage and a StrongARM latch |
+| cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a two-stage preamplifier with output offset storage and a StrongARM latch, swapping about 120 ns after its clock rises |
 | sum_net | x xb mid out pvdd sp sn cal drive runb vref vdd vss | rppd summing network with T-switches, Rcm and its vdd/vss foot, and the Rcal branches |
 | lvl_shift | in out outb vdd pvdd vss | cross-coupled hv level shifter that defaults to out low while vdd is absent |
 | gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en |
@@ -33,7 +33,21 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 
 `ota_lp` is a single-stage folded cascode, as the specification asks. R3f stays equal to R and K2 = gm/(gm + Gin) is accepted at about 0.97 with gm of 0.75 to 1.08 mS, while the pole stays within 0.25 % of R3f·C3 because the output conductance is below 1 µS (`doc/notes/ota_lp-single-stage.md`). The OTA draws about 129 µA at tt. The two-stage version of the first cut is described in `doc/notes/ota_lp-loop-gain.md`.
 
-The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_cosim with Icarus. Kit buffers (sg13g2_buf_1, sg13g2_buf_2) stand between the bridges and every analog node, and the calibration comparator's clock is gated by a kit NOR4 with drive, short1 and en, so that it fires only in the hold period of a trial. cmp_ct is held with q low by short23 until the loop runs, because both integrators in front of it are shorted during the search.
+The top level `dogla` has these ports.
+
+| port | direction | function |
+| --- | --- | --- |
+| pwm_in | in | 768 kHz PWM at VDD level |
+| clk | in | 768 kHz clock of the search |
+| rst_n | in | reset of the search, low active |
+| vref | in | 0.6 V reference of the search |
+| mid | in | mid-rail return of the receiver |
+| out | out | half-bridge output to the coil |
+| cal_done | out | the search has ended and the loop runs |
+| cal_limit | out | the search ended at code 0 or 31, the end of the trim range |
+| vdd, pvdd, vss | supply | 1.2 V, 3.0 to 3.6 V and the common ground |
+
+The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_cosim with Icarus. Each of its five trials takes two clock periods: the ramp, then the hold with the decision at the falling clk edge and the short of integrator 1 in the second half (`doc/notes/cal-two-period-trials.md`). Kit buffers (sg13g2_buf_1, sg13g2_buf_2) stand between the bridges and every analog node, and the calibration comparator's clock is gated by a kit NOR4 with the inverted clk, drive, short1 and en, so that it is clocked only in the first half of the hold. cmp_ct is held with q low by short23 until the loop runs, because both integrators in front of it are shorted during the search. `pwm_in` passes a kit AND gate with `en` ahead of the input level shifter, so x and xb stay quiet through the search.
 
 ## Results
 

@@ -14,7 +14,7 @@ Each stage is now fitted on its own over the whole window from 0.5 µs before th
 
 Here e is mid minus its rest level. The free slope and constant take up OTA offsets and the settling from reset, so the step can follow the hand-over closely. K2 now reads 0.97 at tt and ss_cold (cal testbench, schematic).
 
-The step on mid now comes at 27.5 µs, 1.3 µs after the search hands over, with 4 µs up and 4 µs down, and the run ends at 35.5 µs. The log prints ngspice's analysis time (`rusage`), 105 s at tt and 102 s at ss_cold in `signoff sim` with both filters. The run is 32 % shorter in simulated time than the 52 µs of the first cut, and the second filter adds a few percent, since alone it runs 18 µs in under 4 s.
+The step on mid now comes at 27.5 µs, 1.3 µs after the search hands over, with 4 µs up and 4 µs down, and the run ends at 35.5 µs. With two-period trials (`cal-two-period-trials.md`) the step comes at 21 µs and the run ends at 29 µs. The log prints ngspice's analysis time (`rusage`), 105 s at tt and 102 s at ss_cold in `signoff sim` with both filters. The run is 32 % shorter in simulated time than the 52 µs of the first cut, and the second filter adds a few percent, since alone it runs 18 µs in under 4 s.
 
 ## Fixed code and T-switch
 

@@ -19,4 +19,4 @@ With the corrected mean, out - mid agrees with x - pvdd/2 plus 5.8 times the sum
 
 ## Fix
 
-`measure.mean` interpolates both ends onto the edges of the window. The offset bench now averages over 10 carrier periods from 36 us, which gave -2.7 mV on the same run against -2.5 mV over 20 periods, and ends its transient at 50 us.
+`measure.mean` interpolates both ends onto the edges of the window. The offset bench now averages over 10 carrier periods from 36 us, which gave -2.7 mV on the same run against -2.5 mV over 20 periods, and ends its transient at 50 us. Since the trials take two clock periods (`cal-two-period-trials.md`), the search ends 6.5 us earlier, and the window starts at 29 us and the transient ends at 42.5 us.
