@@ -12,7 +12,7 @@ Dogla ripple rejection, zero input, 100 mV at 20 kHz on the half-bridge rail
 + v(xdut.xfilter.spa) v(xdut.xfilter.sna)
 
 * The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
-.tran 20n 79.5u 0 10n
+.tran 20n 86.5u 0 10n
 
 .control
 run

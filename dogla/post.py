@@ -52,11 +52,14 @@ def loop(folder, vdd):
 CARRIER = 1 / 768e3
 RIPPLE_HZ = 20e3
 SETTLED = 29e-6
+# The load's mean still drifts by a few millivolts over the first 15 us of running,
+# which one rectangular ripple period does not reject, so the ripple window starts later.
+RIPPLE_START = 36e-6
 HANN_WINDOW = (36e-6, 136e-6)
 
 
 def carrier_free_tone(time, values):
-    grid, averaged = measure.moving_average(time, values, CARRIER, SETTLED, SETTLED + 1 / RIPPLE_HZ)
+    grid, averaged = measure.moving_average(time, values, CARRIER, RIPPLE_START, RIPPLE_START + 1 / RIPPLE_HZ)
 
     # The carrier-period average passes 20 kHz at sinc(20 kHz / 768 kHz) = 0.9989. It is divided
     # out so that rail_mv and load_uv are the waves' own amplitudes. The ratio does not change.
@@ -65,7 +68,7 @@ def carrier_free_tone(time, values):
 
 def ripple(folder, vdd):
     time, v = measure.load_wrdata(folder / "ripple.txt", WAVE_NAMES)
-    calibrated(time, v, vdd, SETTLED)
+    calibrated(time, v, vdd, RIPPLE_START)
     rail = carrier_free_tone(time, v["pvdd"])
     load = carrier_free_tone(time, v["recv"] - v["mid"])
     return dict(rail_mv=rail * 1e3, load_uv=load * 1e6, psrr_db=measure.ratio_db(rail, load))

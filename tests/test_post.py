@@ -88,21 +88,25 @@ def test_ripple_rejection(tmp_path, grid):
 
 def test_ripple_is_read_after_the_loop_settles(tmp_path, grid):
     # a second 20 kHz tone that ends before the window must not count
-    load = ripple_load(grid) + np.where(grid < 27.5e-6, 0.002 * np.sin(2 * math.pi * 20e3 * grid), 0.0)
+    load = ripple_load(grid) + np.where(grid < 34e-6, 0.002 * np.sin(2 * math.pi * 20e3 * grid), 0.0)
     write(tmp_path / "ripple.txt", grid, loop_waves(grid, modulation=0.0, load=load, ripple=0.1))
     assert post.ripple(tmp_path, VDD)["load_uv"] == pytest.approx(2000.0, rel=1e-3)
 
 
-def test_ripple_fails_on_a_run_that_stopped_early(tmp_path, grid):
-    keep = grid < 78e-6
+def write_ripple_until(path, grid, end):
+    keep = grid < end
     waves = loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1)
-    write(tmp_path / "ripple.txt", grid[keep], [w[keep] for w in waves])
+    write(path / "ripple.txt", grid[keep], [w[keep] for w in waves])
+
+
+def test_ripple_fails_on_a_run_that_stopped_early(tmp_path, grid):
+    write_ripple_until(tmp_path, grid, 85e-6)
     with pytest.raises(MeasureError, match="outside"):
         post.ripple(tmp_path, VDD)
 
 
 def test_ripple_fails_without_calibration(tmp_path, grid):
-    waves = loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1, done_at=30e-6)
+    waves = loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1, done_at=40e-6)
     write(tmp_path / "ripple.txt", grid, waves)
     with pytest.raises(MeasureError, match="calibration"):
         post.ripple(tmp_path, VDD)
@@ -116,9 +120,7 @@ def test_ripple_windows_reads_both(tmp_path, grid):
 
 
 def test_ripple_windows_needs_the_long_run(tmp_path, grid):
-    keep = grid < 79.5e-6
-    waves = loop_waves(grid, modulation=0.0, load=ripple_load(grid), ripple=0.1)
-    write(tmp_path / "ripple.txt", grid[keep], [w[keep] for w in waves])
+    write_ripple_until(tmp_path, grid, 79.5e-6)
     with pytest.raises(MeasureError, match="outside"):
         post.ripple_windows(tmp_path, VDD)
 
