@@ -200,7 +200,7 @@ This review read the netlists, benches, logic and notes of the corner work again
      - The CI budget cannot be met at the present cost. The running loop of the specification's rows alone (3 × 130 µs, one ripple window and 8 offset windows) costs about 178 CPU-minutes at 18 CPU-seconds per µs, before the searches and the cal bench.
      - serious
      - Shorter runs (trials of two periods, a quiet input during the search, one ripple period after an average over a carrier period), KLU, and reltol 1e-3 for the running benches once their stops are gone.
-     - Built: the two-period trials (about 17 µs from reset to the end of the search), ``pwm_in`` gated by ``en`` ahead of the input level shifter, the ripple bench's average of the load current over one carrier period and its 20 kHz component over exactly one ripple period, KLU as the solver of every transient, and benches that end soon after their last measurement. Open: reltol 1e-3 for the running benches, whose running loop still stops, and a run-time table within 180 CPU-minutes (ci_budget in ``signoff/pending``).
+     - Built: the two-period trials (about 17 µs from reset to the end of the search), ``pwm_in`` gated by ``en`` ahead of the input level shifter, the ripple bench's average of the load current over one carrier period and its 20 kHz component over exactly one ripple period, KLU as the solver of the loop, ripple and stress decks (the search decks keep the Sparse solver with its pivot threshold, ``doc/notes/sim-klu.md``), and benches that end soon after their last measurement. Open: reltol 1e-3 for the running benches, whose running loop still stops, and a run-time table within 180 CPU-minutes (ci_budget in ``signoff/pending``).
    * - 21
      - The ramp runs OTA1 at a noise gain of 4.82 and a summing level of about 0.756 V whatever PVDD is, while the loop runs it at 5.82 and 0.26·PVDD (0.773 to 0.928 V). Fixed corrections (-1.5 % on the threshold, three and five extra units in integ2 and lpf) close the gap at the three corners only. At VDD 1.08 V with PVDD 3.6 V (crossing ff_hot_lowvdd) τ2 and τ3 sat 4.73 % and 6.87 % below τ1 at a fixed code, and τ after the search at -3.50 %.
      - serious
@@ -263,7 +263,7 @@ This review read the specification and the plan after the PVDD-good start, the t
      - The search takes the answer of cal_cmp on the same falling edge that drops its gated clock and resets its latch. The bit is then right only if the gate, latch and buffer delays exceed the hold time and clock delay of the flop, a path that the flow cannot see.
      - minor
      - The decision is held in a set-reset stage behind the latch until the capture edge has passed.
-     - The set-reset stage is in the design. The SR latch of cal_cmp takes its clear back only after the firing delay, about 35 ns after its clock falls, so q stays steady across the edge at which the logic reads it (``doc/notes/cal_cmp-sampling-instant.md``). Open: the calcmp bench prints no hold margin after the capture edge.
+     - The set-reset stage is in the design. The SR latch of cal_cmp takes its clear back only after the firing delay, about 35 ns after its clock falls, so q stays steady across the edge at which the logic reads it (``doc/notes/cal_cmp-sampling-instant.md``). With the two-period trials the comparator is clocked while clk is high in each hold, swaps about 120 ns after its clock rises and is read at the falling clk edge (``doc/notes/cal-two-period-trials.md``). Open: the calcmp bench prints no hold margin after the capture edge.
    * - 29
      - The sequencing benches hold mid at {pvdd}/2 from its own source while PVDD is 0, so out follows mid through the load and the body diode of the bridge PMOS can feed about 32 mA into the unpowered rail.
      - minor
