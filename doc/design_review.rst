@@ -238,7 +238,7 @@ This review read the specification and the plan after the PVDD-good start, the t
      - If the T-switch shunts are released before their lv series elements close, a midpoint floats while its series element is open. Its rppd line from out or from the 2R path carries it to 1.65 V within about 60 ns to 0.23 µs at PVDD 3.6 V, and the open lv element sees up to 2.7 V. A bridge enabled before the resets open holds out at one rail for the rest of the period (about 47 mA into the load after 0.65 µs). A PVDD dip, which comes with ``pvdd_ok``, needs the reverse order.
      - serious
      - The series elements close while the shunts still hold the midpoints, then ``runb`` releases the shunts, and the bridge is enabled on the edge that opens the resets, never before. On a dip the order reverses: bridge off, shunts on, series elements open.
-     - The running order is built. The search logic drops ``cal``, ``short1`` and ``short23`` and raises ``en`` on one clock edge, and ``cal`` reaches the series PMOS through a kit buffer while ``en`` reaches ``runb`` through its level shifter, so the series elements close before ``runb`` moves. Open: the reverse order on a PVDD dip (no ``pvdd_ok``), the brown-out run, and the lv peak at every midpoint from the stress bench, whose run at ff_hot stops at 44.09 µs (stress_lv in ``signoff/pending``).
+     - The running order is built. The search logic drops ``cal``, ``short1`` and ``short23`` and raises ``en`` on one clock edge, and ``cal`` reaches the series PMOS through a kit buffer while ``en`` reaches ``runb`` through its level shifter, so the series elements close before ``runb`` moves. Open: the reverse order on a PVDD dip (no ``pvdd_ok``), the brown-out run, and the lv peak at each midpoint as a figure of its own. The stress run at ff_hot of commit d1607d7 ran to its end, with 1.62 V as the largest lv voltage of any device (stress_lv).
    * - 24
      - ``pvdd_ok`` starts the search on a rail that is still rising. With PVDD ramping to 3.6 V in 1 ms, the search starts near 2.7 V and the bridge is enabled 17 µs later at about 2.76 V, so the trim is taken at a summing level of about 0.70 V while the loop runs at 0.93 V. That undoes finding 21 and voids the line of the τ stack for supply change between trim and use. Every ramp slower than about 0.9 V in 17 µs is trimmed on a rising rail.
      - serious
