@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/dogla.toml
 CORNER ?= tt
 
-.PHONY: build typ test unit signoff sim clean crossings
+.PHONY: build typ test unit signoff sim clean crossings soak
 
 build: build/rtl/cal_sar.vvp build/stimuli/pwm_m08.inc build/layout/int1_core.gds build/int1_core/int1_core.spice
 
@@ -11,7 +11,7 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-build/stimuli/pwm_m08.inc: dogla/stimuli.py dogla/pwm.py
+build/stimuli/pwm_m08.inc: dogla/stimuli.py dogla/pwm.py dogla/soak.py dogla/decide.py
 	$(PYTHON) -m dogla.stimuli build/stimuli
 
 typ: build
@@ -57,3 +57,16 @@ CROSSING_CORNERS = ss_cold_hivdd,ff_hot_lowvdd,ss_cold_fastpassives,ff_hot_slowp
 
 crossings: build
 	$(SIGNOFF) sim crossings/dogla.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 2
+
+# SOAK
+# Five seeds of the power and decide benches at every corner, outside CI; CI runs seed 1.
+SOAK_SEEDS = 2 3 4 5
+SOAK_BENCHES = power decide $(foreach s,$(SOAK_SEEDS),power_s$(s) decide_s$(s))
+
+soak: build
+	mkdir -p build/soak
+	for s in $(SOAK_SEEDS); do \
+	  sed "s/power_s1\.inc/power_s$$s.inc/" benches/power.sp > build/soak/power_s$$s.sp; \
+	  sed "s/decide_s1\.inc/decide_s$$s.inc/" benches/decide.sp > build/soak/decide_s$$s.sp; \
+	done
+	$(SIGNOFF) sim soak/dogla.toml $(SOAK_BENCHES) --corner tt,ss_cold,ff_hot --out build/soak/runs -j 8

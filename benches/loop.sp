@@ -3,6 +3,7 @@ Dogla whole loop at modulation 0.8 and 10 kHz
 .include "$ROOT/circuits/integ2.spice"
 .include "$ROOT/circuits/lpf.spice"
 .include "$ROOT/circuits/loop_filter.spice"
+.include "$ROOT/circuits/power_stage.spice"
 .include "$ROOT/circuits/dogla.spice"
 .include "$ROOT/build/stimuli/pwm_m08.inc"
 

@@ -3,6 +3,7 @@ Dogla output offset at zero input
 .include "$ROOT/circuits/integ2.spice"
 .include "$ROOT/circuits/lpf.spice"
 .include "$ROOT/circuits/loop_filter.spice"
+.include "$ROOT/circuits/power_stage.spice"
 .include "$ROOT/circuits/dogla.spice"
 .include "$ROOT/build/stimuli/pwm_m00.inc"
 

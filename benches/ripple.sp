@@ -3,6 +3,7 @@ Dogla ripple rejection, zero input, 100 mV at 20 kHz on the half-bridge rail
 .include "$ROOT/circuits/integ2.spice"
 .include "$ROOT/circuits/lpf.spice"
 .include "$ROOT/circuits/loop_filter.spice"
+.include "$ROOT/circuits/power_stage.spice"
 .include "$ROOT/circuits/dogla.spice"
 .include "$ROOT/build/stimuli/pwm_m00.inc"
 

@@ -3,6 +3,7 @@ Dogla device voltages over power-up, reset, calibration and running
 .include "$ROOT/circuits/integ2.spice"
 .include "$ROOT/circuits/lpf.spice"
 .include "$ROOT/circuits/loop_filter.spice"
+.include "$ROOT/circuits/power_stage.spice"
 .include "$ROOT/circuits/dogla.spice"
 .include "$ROOT/build/stimuli/pwm_m08.inc"
 

@@ -5,33 +5,41 @@ XMIN inb in vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; small load on the level shif
 XMIP inb in pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W for equal edges
 
 * PMOS SIDE REQUEST
-* gpx is low only with in and en high and the NMOS gate seen low
-XMPA gpx in pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up, one of three in parallel
-XMPB gpx en pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
-XMPC gpx nlow pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
-XMNA gpx in pstack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, so three times the inverter W
-XMNB pstack1 en pstack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
-XMNC pstack2 nlow vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
+* gpx is low only with in and en high, the NMOS gate seen low and no NMOS request
+XMPA gpx in pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND4 pull-up, one of four in parallel
+XMPB gpx en pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND4 pull-up
+XMPC gpx nlow pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND4 pull-up
+XMPG gpx gny pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND4 pull-up
+XMNA gpx in pstack1 vss sg13_hv_nmos w=4u l=0.6u ng=1 ; four in series, so four times the inverter W
+XMNB pstack1 en pstack2 vss sg13_hv_nmos w=4u l=0.6u ng=1 ; NAND4 stack
+XMNC pstack2 nlow pstack3 vss sg13_hv_nmos w=4u l=0.6u ng=1 ; NAND4 stack
+XMNG pstack3 gny vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; NAND4 stack, the slow cross input at the bottom
 
 * NMOS SIDE REQUEST
-* gny is low only with in low, en high and the PMOS gate seen high
-XMPD gny inb pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
-XMPE gny en pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
-XMPF gny phigh pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND3 pull-up
-XMND gny inb nstack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
-XMNE nstack1 en nstack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
-XMNF nstack2 phigh vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; NAND3 stack
+* gny is low only with in low, en high, the PMOS gate seen high and no PMOS request
+XMPD gny inb pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND4 pull-up
+XMPE gny en pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND4 pull-up
+XMPF gny phigh pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND4 pull-up
+XMPH gny gpx pvdd pvdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND4 pull-up
+XMND gny inb nstack1 vss sg13_hv_nmos w=4u l=0.6u ng=1 ; NAND4 stack
+XMNE nstack1 en nstack2 vss sg13_hv_nmos w=4u l=0.6u ng=1 ; NAND4 stack
+XMNF nstack2 phigh nstack3 vss sg13_hv_nmos w=4u l=0.6u ng=1 ; NAND4 stack
+XMNH nstack3 gpx vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; NAND4 stack, the slow cross input at the bottom
 
 * GATE SENSING
 * Each request waits for the other gate to pass mid-rail and then for an rppd
 * and MIM delay of about 3 ns, which varies less over the corners than a
-* chain of gates would.
+* chain of gates would. The delay applies to the other gate's turn-off only.
+* As soon as the other side requests its device, XMCN or XMCP clears the RC
+* node, three stages before that gate moves, so a runt request too short to
+* reach the sense inverter cannot leave a stale permission.
 XMSN1 nsense gn vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; senses the 2400u gate with little load
 XMSP1 nsense gn pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
 XMBN1 nbuf nsense vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; 450 ohm, small against the 15 kohm delay resistor
 XMBP1 nbuf nsense pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 730 ohm, small against the delay resistor
 XRN1 nbuf nrc vss rppd w=0.5u l=29u ; 15 kohm, with XCN1 about 3 ns to mid-rail
 XCN1 nrc vss cap_cmim w=14u l=14u ; 294 fF
+XMCN nrc gny pvdd pvdd sg13_hv_pmos w=4u l=0.5u ng=1 ; clears the delay while the NMOS is requested, far stronger than the 15 kohm
 XMDN1 nlow nrc vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; squares the RC edge
 XMDP1 nlow nrc pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
 
@@ -41,6 +49,7 @@ XMBN2 pbuf psense vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; 450 ohm, small against
 XMBP2 pbuf psense pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 730 ohm, small against the delay resistor
 XRP1 pbuf prc vss rppd w=0.5u l=29u ; 15 kohm, with XCP1 about 3 ns to mid-rail
 XCP1 prc vss cap_cmim w=14u l=14u ; 294 fF
+XMCP prc gp1 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ; clears the delay while the PMOS is requested
 XMDN2 prcb prc vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; squares the RC edge
 XMDP2 prcb prc pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
 XMDN3 phigh prcb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; restores the polarity for the NAND

@@ -112,6 +112,46 @@ def edge_skew(time, inputs, outputs, input_level, output_level, start, stop, lim
     return means[0] - means[1]
 
 
+def on_intervals(time, values, level):
+    """Spans in which values lie above level, with interpolated ends; a span open at either end of the record is cut there."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or not np.all(np.isfinite(values)):
+        raise MeasureError(f"on-intervals need a finite record, got {time.size} times and {values.size} values")
+    starts = list(crossings(time, values, level, rising=True))
+    ends = list(crossings(time, values, level, rising=False))
+    if values[0] > level:
+        starts.insert(0, time[0])
+    if values[-1] > level:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def gate_gap(time, gn, gp, pvdd, threshold=0.7):
+    """Shortest time from one bridge device turning off to the other turning on, over every edge.
+
+    A device is on while its gate lies more than threshold beyond its source. Where both are on
+    at once, the gap is minus the length of that overlap.
+    """
+    nmos = on_intervals(time, np.asarray(gn), threshold)
+    pmos = on_intervals(time, np.asarray(pvdd) - np.asarray(gp), threshold)
+    if not nmos or not pmos:
+        raise MeasureError("a bridge device never turns on")
+    gaps = []
+    for mine, other in ((nmos, pmos), (pmos, nmos)):
+        for start, end in mine:
+            overlap = max(min(end, other_end) - max(start, other_start) for other_start, other_end in other)
+            if overlap > 0:
+                gaps.append(-overlap)
+                continue
+            before = [other_end for _, other_end in other if other_end <= start]
+            if before:
+                gaps.append(start - before[-1])
+    if not gaps:
+        raise MeasureError("no device turns on after the other has been on")
+    return min(gaps)
+
+
 # TONES
 
 def tone_fit(time, values, frequency, start, stop, harmonics=3):

@@ -141,6 +141,61 @@ def test_edge_skew_window_outside_run():
         measure.edge_skew(time, inputs, outputs, 0.6, 1.65, 12 * PERIOD, 24 * PERIOD, PERIOD / 4)
 
 
+
+def bridge_gates(nmos_on, pmos_on, rail=3.3, stop=1e-6, edge=0.02e-9):
+    """gn and gp from the spans in which each device is on, with short linear edges."""
+    time = np.linspace(0, stop, 200001)
+
+    def wave(spans):
+        level = np.zeros_like(time)
+        for start, end in spans:
+            level = np.maximum(level, np.clip(np.minimum((time - start) / edge + 0.5, (end - time) / edge + 0.5), 0, 1))
+        return level
+
+    return time, rail * wave(nmos_on), rail - rail * wave(pmos_on), np.full_like(time, rail)
+
+
+@pytest.mark.parametrize("rise_gap, fall_gap", [(5e-9, 3e-9), (3e-9, 5e-9)])
+def test_gate_gap_takes_the_shorter_dead_time(rise_gap, fall_gap):
+    nmos = [(0, 100e-9), (500e-9 + fall_gap, 1e-6)]
+    pmos = [(100e-9 + rise_gap, 500e-9)]
+    time, gn, gp, pvdd = bridge_gates(nmos, pmos)
+    assert measure.gate_gap(time, gn, gp, pvdd) == pytest.approx(min(rise_gap, fall_gap), abs=0.05e-9)
+
+
+def test_gate_gap_is_negative_for_an_overlap():
+    nmos = [(0, 100e-9), (500e-9, 1e-6)]
+    pmos = [(98e-9, 504e-9)]
+    time, gn, gp, pvdd = bridge_gates(nmos, pmos)
+    assert measure.gate_gap(time, gn, gp, pvdd) == pytest.approx(-4e-9, abs=0.05e-9)
+
+
+def test_gate_gap_of_a_short_pulse():
+    nmos = [(0, 100e-9), (116e-9, 1e-6)]
+    pmos = [(104e-9, 112e-9)]
+    time, gn, gp, pvdd = bridge_gates(nmos, pmos)
+    assert measure.gate_gap(time, gn, gp, pvdd) == pytest.approx(4e-9, abs=0.05e-9)
+
+
+def test_gate_gap_needs_both_devices():
+    time, gn, gp, pvdd = bridge_gates([(0, 1e-6)], [])
+    with pytest.raises(MeasureError, match="never turns on"):
+        measure.gate_gap(time, gn, gp, pvdd)
+
+
+def test_gate_gap_rejects_values_that_are_not_finite():
+    time, gn, gp, pvdd = bridge_gates([(0, 100e-9)], [(105e-9, 1e-6)])
+    gn[100] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.gate_gap(time, gn, gp, pvdd)
+
+
+def test_on_intervals_open_at_both_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([1.0, 1.0, 0.0, 1.0, 1.0])
+    assert measure.on_intervals(time, values, 0.5) == [(0.0, 1.5), (2.5, 4.0)]
+
+
 # TONES
 
 def test_tone_fit_amplitude_and_harmonic():

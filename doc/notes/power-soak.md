@@ -1,0 +1,30 @@
+# Soak benches of the power path
+
+The running loop stops on "timestep too small" in the power path at a rate of about one stop in 30 to 100 µs of running at the extreme corners, and every change of circuit or settings moves the stops without removing them. A fix can only be judged by that rate, so two short seeded benches now drive the power path alone at the running benches' settings (gear, reltol 1e-4, KLU, 10 ns step cap) and count the stops.
+
+- `power` drives `power_stage` (the output level shifter, gate_drv, hbridge, pad and ESD devices) into the coil and receiver from a seeded PWM pattern of 100 periods: 10 at zero input, 20 of the 10 kHz sine at modulation 0.8 with 1 ns edges, 20 at modulation 0.9 with edges drawn from 2 to 40 ns, and 25 each of random widths from 5 to 95 % with sharp and with slow edges. One period in ten of the random segments holds a pulse or a gap of 2 to 12 ns, below the dead time. `dogla/soak.py` draws the pattern.
+- `decide` drives cmp_ct from two seeded differential ramps that cross zero at 0.91 to 1.18 mV/ns, the slope that the loop gives (pvdd over τ at the ends of the supply and trim ranges), about 125 crossings in 85 µs, and cmp_ct drives the same power stage. One interval in ten is 2 to 12 ns, and cmp_ct absorbs most of those pairs. `dogla/decide.py` draws the pattern.
+
+Each bench prints `stops` (1 if the run ended before its stop time) and `reached_us`, the time points a PWM period or a decision, the peaks of `out` and of the bridge gates beyond each rail, the gate gap (`gate_drv-overlap.md`), and `power` the PVDD current at zero input less the load's carrier current through the high side. CI runs seed 1 at every corner; `make soak` runs seeds 1 to 5 of both, 650 µs of PWM and about 600 decisions a corner.
+
+## Stops
+
+The runs below were made with `make soak` on scratch copies of the working tree, four copies sharing the 8 cores. Each cell gives the number of runs that stopped out of the seeds run, and for each stop the seed, the time and the node or device.
+
+| power, stops of the seeds run | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| landed gate_drv | 3 of 4: 1 (128.65 µs, gp), 2 (54.94 µs, gate of XMG4N), 3 (60.25 µs, ESD diode to vss) | 2 of 4: 1 (64.88 µs, gp), 4 (53.55 µs, gate of XMG4N) | 0 of 4 |
+| sense cleared when the other gate rises | 0 of 3 | 2 of 4: 1 (64.88 µs, gp), 4 (48.88 µs, ESD diode to pvdd) | 1 of 3: 3 (105.21 µs, substrate diode of that ESD device) |
+| the same, gate chains a quarter as wide, 18.6 kohm sense | 1 of 2: 1 (125.85 µs, ESD diode to pvdd) | 0 of 2 | 0 of 1 |
+| requests cross-coupled, sense cleared from the request | 1 of 2: 1 (113.98 µs, ESD diode to pvdd) | 1 of 1: 1 (59.70 µs, substrate diode of that ESD device) | 0 of 1 |
+
+| decide, stops of the seeds run | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| landed gate_drv | 0 of 4 | 0 of 3 | 2 of 4: 2 (12.86 µs, gp), 4 (16.43 µs, source of the bridge NMOS) |
+| sense cleared when the other gate rises | 0 of 3 | 0 of 3 | 1 of 3: 3 (65.69 µs, gp) |
+| the same, gate chains a quarter as wide, 18.6 kohm sense | 0 of 1 | 0 of 1 | 1 of 1: 1 (33.08 µs, ESD diode to pvdd) |
+| requests cross-coupled, sense cleared from the request | 0 of 1 | 0 of 1 | 1 of 1: 1 (56.76 µs, gp) |
+
+The stop of seed 1 at ss_cold falls at the same instant, 64.8821 µs, with and without the first version of the overlap fix. It lies 2 ns into a falling input edge of 5.5 ns, while the output level shifter flips and the gate chain of the bridge PMOS is about to answer, as in the two-minute reproducer that showed the stops to need a latch flipping inside a long time step.
+
+Time points come to 930 to 1,020 a PWM period in `power` and about 450 a decision in `decide` at every corner, against the 700 a period that the running loop may take.
