@@ -210,7 +210,7 @@ This review read the netlists, benches, logic and notes of the corner work again
      - gate_drv turns a bridge device on once the other gate is seen low through its 3 ns RC sense, and that sense delays the turn-on of the other gate as much as its turn-off. At the enable edge in the rerun of offset sample 7 at ss_cold, en_hv rises at 26.2459 µs while ``drv`` is still low, so the NMOS turns on. ``drv`` rises 0.5 ns later and the PMOS request is granted at once. At 26.24787 µs gp is at 1.94 V and gn at 1.96 V on a 3.0 V rail, so both bridge devices conduct for about 0.5 ns, and the run stops 48 ns later at the next event. Any pulse of one device shorter than the sense delay does the same.
      - serious
      - A device turns on only when the other gate is low and has been low for the delay, so the delay acts on turn-off only. ``en`` starts the driver with both devices off and takes the first request from a settled input.
-     - Open. gate_drv still delays both edges of each sensed gate (15 kΩ and 294 fF) and takes ``en`` straight into its NAND3 requests. The driver bench takes ``en`` from vdd through its level shifter, and its shortest pulse is 10 % of a period. Missing are cases at the enable edge and with pulses shorter than the sense delay, printing the overlap of the two gates and the peak PVDD current as own rows. In the sign-off run, offset_mc sample 7 stops at 26.30 µs (``signoff/pending``), where the rerun also stopped.
+     - Built. Each request of gate_drv takes the other request as a fourth input, so the two are never active together, and the RC node of each sense is cleared while the other side is requested, so the delay acts on turn-off only (``doc/notes/gate_drv-overlap.md``). The power bench drives the stage with seeded pulses and gaps of 2 to 12 ns and prints the gate gap (power_gate_gap, decide_gate_gap): 2.73 ns at ff_hot under seed 1, where the landed driver gave -0.80 ns. Open: the runs at tt and ss_cold stop before their pattern ends (power_stops), and no bench switches the input at the enable edge, which the power and decide benches reach with the input low.
 
 The review also raised lesser points for the design to check:
 
@@ -218,7 +218,7 @@ The review also raised lesser points for the design to check:
 - The preamplifier of cal_cmp draws about 28 µA while the loop runs. Open. It is biased at all times, and finding 17 switches it off outside the search.
 - ota1_ac loads OTA1 with 20 fF and leaves out the two 486 fF input capacitors of cal_cmp. Open.
 - The search could hand over at code 0 or 31 without saying so. Built: the top port ``cal_limit`` says that the search ended at code 0 or 31.
-- The skipped-pulse count has no hysteresis. Open. ``measure.skipped_pulses`` counts crossings of out through one level at pvdd/2, and a stalled edge of out at tt was once counted as a skipped pulse (``doc/notes/hbridge-out-pad-clamp.md``).
+- The skipped-pulse count has no hysteresis. Built. The loop bench counts an edge of out when it passes from below pvdd/3 to above 2·pvdd/3 (``measure.hysteresis_rises``). In the clean-clone run of 5a62515 the loop at tt gave one skipped pulse at 116.06 µs with the single level at pvdd/2, where out rose slowly in the dead time to 1.70 V and dipped to 1.37 V for 0.3 ns as the bridge PMOS turned on; the same waveform gives none with the hysteresis.
 
 Review of the revised start-up plan
 -----------------------------------

@@ -1,11 +1,9 @@
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from dogla import measure, pwm
-from dogla.benches import TAU_TARGET, report
+from dogla import measure, pwm, soak
+from dogla.benches import TAU_TARGET
 
 # SEEDED CROSSING PATTERN
 # While x and out differ, pvdd/R flows into C of each filter stage, so the summed input of
@@ -107,11 +105,7 @@ def decide(folder):
     q_falls = measure.crossings(time[running], half[running], 0.0, rising=False)
     return dict(
         points_per_decision=np.count_nonzero(running) / simulated,
-        out_above_pvdd_v=np.max(v["out"] - v["pvdd"]),
-        out_below_vss_v=np.max(-v["out"]),
-        gate_above_pvdd_v=np.max(np.maximum(v["gp"], v["gn"]) - v["pvdd"]),
-        gate_below_vss_v=np.max(-np.minimum(v["gp"], v["gn"])),
-        gate_gap_ns=measure.gate_gap(time[running], v["gn"][running], v["gp"][running], v["pvdd"][running]) * 1e9,
+        **soak.stage_figures(time, v, running),
         decisions=q_rises.size + q_falls.size,
         missed_decisions=match_edges(rising, q_rises) + match_edges(falling, q_falls),
     )
@@ -120,14 +114,5 @@ def decide(folder):
 BENCHES = {"decide": decide}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m dogla.decide {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    report(**BENCHES[argv[1]](folder))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(soak.main(["dogla.decide"] + sys.argv[1:], BENCHES))

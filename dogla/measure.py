@@ -65,6 +65,25 @@ def crossings(time, values, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def hysteresis_rises(time, values, low, high):
+    """Rising edges that pass from below low to above high, each at its last crossing of the midpoint.
+
+    A ringing or stalled edge that dips back through the midpoint without reaching low counts once,
+    and a runt pulse that never reaches high does not count.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or not np.all(np.isfinite(values)):
+        raise MeasureError(f"edges need a finite record, got {time.size} times and {values.size} values")
+    if not low < high:
+        raise MeasureError(f"hysteresis from {low} to {high} is empty")
+    state = np.where(values > high, 1, np.where(values < low, -1, 0))
+    marked = np.nonzero(state)[0]
+    steps = marked[1:][(state[marked[1:]] == 1) & (state[marked[:-1]] == -1)]
+    middle = crossings(time, values, (low + high) / 2, rising=True)
+    return np.array([middle[middle <= time[k]][-1] for k in steps])
+
+
 def skipped_pulses(input_rises, output_rises, start, stop):
     """Input periods inside the window that hold other than exactly one output rising edge."""
     input_rises = np.asarray(input_rises)

@@ -29,7 +29,7 @@ def loop(folder, vdd):
 
     pvdd = measure.mean(time, v["pvdd"], start, stop)
     inputs = measure.crossings(time, v["pwm_in"], vdd / 2)
-    outputs = measure.crossings(time, v["out"], pvdd / 2)
+    outputs = measure.hysteresis_rises(time, v["out"], pvdd / 3, 2 * pvdd / 3)
     skipped, periods = measure.skipped_pulses(inputs, outputs, start, stop)
 
     fundamental = measure.tone_fit(time, v["recv"] - v["mid"], 10e3, start, stop)[0]

@@ -26,6 +26,11 @@ def collect(folder):
     benches = {}
     for log in logs:
         bench, run = log.parent.parent.name, log.parent.name
+
+        # A planted fault reruns a bench in its own copy under faults/NAME/run.
+        parts = log.relative_to(folder).parts
+        if "faults" in parts[:-5]:
+            bench = f"{bench}, fault {parts[parts.index('faults') + 1]}"
         try:
             seconds = run_seconds(log)
         except MeasureError:

@@ -104,13 +104,20 @@ def power(folder):
         raise measure.MeasureError(f"the run ends at {time[-1]:g} s, before the pattern starts")
     return dict(
         points_per_period=np.count_nonzero(running) / periods,
+        **stage_figures(time, v, running),
+        ipvdd_zero_ua=-measure.mean(time, v["ipvdd"], *ZERO_WINDOW) * 1e6,
+        ipvdd_path_ua=path_current(time, v) * 1e6,
+    )
+
+
+def stage_figures(time, v, running):
+    """Peaks of out and of the bridge gates beyond the rails, and the gate gap while the pattern runs."""
+    return dict(
         out_above_pvdd_v=np.max(v["out"] - v["pvdd"]),
         out_below_vss_v=np.max(-v["out"]),
         gate_above_pvdd_v=np.max(np.maximum(v["gp"], v["gn"]) - v["pvdd"]),
         gate_below_vss_v=np.max(-np.minimum(v["gp"], v["gn"])),
         gate_gap_ns=measure.gate_gap(time[running], v["gn"][running], v["gp"][running], v["pvdd"][running]) * 1e9,
-        ipvdd_zero_ua=-measure.mean(time, v["ipvdd"], *ZERO_WINDOW) * 1e6,
-        ipvdd_path_ua=path_current(time, v) * 1e6,
     )
 
 
@@ -129,14 +136,14 @@ def path_current(time, v):
 BENCHES = {"power": power}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m dogla.soak {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=BENCHES):
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {argv[0]} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    report(**BENCHES[argv[1]](folder))
+    report(**benches[argv[1]](folder))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(["dogla.soak"] + sys.argv[1:]))

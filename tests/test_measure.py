@@ -70,6 +70,29 @@ def test_crossings_rising_and_falling():
     assert np.allclose(measure.crossings(time, values, 0.25, rising=False), [2.75])
 
 
+def test_hysteresis_rises_counts_a_dipping_edge_once():
+    time = np.array([0.0, 1.0, 2.0, 2.2, 2.4, 3.0, 4.0, 5.0, 6.0, 7.0])
+    values = np.array([0.0, 0.0, 1.7, 1.37, 1.7, 3.3, 3.3, 0.0, 0.0, 3.3])
+    rises = measure.hysteresis_rises(time, values, 1.1, 2.2)
+    assert rises.size == 2
+    assert rises[0] == pytest.approx(2.4 - 0.2 * (1.7 - 1.65) / (1.7 - 1.37))
+    assert rises[1] == pytest.approx(6.5)
+    assert measure.crossings(time, values, 1.65).size == 3
+
+
+def test_hysteresis_rises_skips_a_runt():
+    time = np.arange(8.0)
+    values = np.array([0.0, 1.8, 0.0, 3.3, 3.3, 0.0, 2.0, 0.0])
+    assert np.allclose(measure.hysteresis_rises(time, values, 1.1, 2.2), [2.0 + 1.65 / 3.3])
+
+
+def test_hysteresis_rises_rejects_bad_input():
+    with pytest.raises(MeasureError, match="finite"):
+        measure.hysteresis_rises(np.arange(3.0), np.array([0.0, np.nan, 3.3]), 1.1, 2.2)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.hysteresis_rises(np.arange(3.0), np.array([0.0, 1.0, 3.3]), 2.2, 1.1)
+
+
 def test_skipped_pulses_none_when_every_period_has_one():
     inputs = np.arange(0, 20) * PERIOD
     outputs = inputs + 50e-9

@@ -22,6 +22,16 @@ def test_sums_by_bench(tmp_path):
     assert "| cal | 1 | 0.5 | 0.5 |" in text
 
 
+def test_fault_runs_are_their_own_lines(tmp_path):
+    make_run(tmp_path, "power", "tt", "Total elapsed time (seconds) = 120\n")
+    make_run(tmp_path / "faults" / "gate_drv_sense_swap" / "run", "power", "tt", "stopped\n")
+    benches = runtimes.collect(tmp_path)
+    assert benches["power"] == [("tt", 120.0)]
+    assert benches["power, fault gate_drv_sense_swap"] == [("tt", None)]
+    text, _ = runtimes.table(benches)
+    assert "runs without an rusage line: power, fault gate_drv_sense_swap/tt" in text
+
+
 def test_last_rusage_line_counts(tmp_path):
     make_run(tmp_path, "ac", "tt", "Total elapsed time (seconds) = 1\nTotal elapsed time (seconds) = 4\n")
     assert runtimes.collect(tmp_path)["ac"] == [("tt", 4.0)]

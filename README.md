@@ -25,11 +25,11 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 | cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a two-stage preamplifier with output offset storage and a StrongARM latch, swapping about 120 ns after its clock rises |
 | sum_net | x xb mid out pvdd sp sn cal drive runb vref vdd vss | rppd summing network with T-switches, Rcm and its vdd/vss foot, and the Rcal branches |
 | lvl_shift | in out outb vdd pvdd vss | cross-coupled hv level shifter that defaults to out low while vdd is absent |
-| gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en |
+| gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en; each request excludes the other and waits for the other gate to be seen off (`doc/notes/gate_drv-overlap.md`) |
 | hbridge | gp gn out pvdd vss | sg13_hv PMOS and NMOS power devices |
 | in_replica | in x xb pvdd vss | small hv inverters that make x and xb on the rail |
 
-`sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. integ2 and lpf carry three and five units more than integrator 1 on each side, because OTA1's finite bandwidth on its noise gain of 5.8 makes τ1 run 5 to 7 % above R·C (`doc/notes/integ1-bandwidth-tau.md`). The levels `integ1`, `integ2`, `lpf`, `loop_filter` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, the pad and ESD diodes at `out`, and estimated wire loads.
+`sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. integ2 and lpf carry three and five units more than integrator 1 on each side, because OTA1's finite bandwidth on its noise gain of 5.8 makes τ1 run 5 to 7 % above R·C (`doc/notes/integ1-bandwidth-tau.md`). The levels `integ1`, `integ2`, `lpf`, `loop_filter`, `power_stage` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, the pad and ESD diodes at `out`, and estimated wire loads.
 
 `ota_lp` is a single-stage folded cascode, as the specification asks. R3f stays equal to R and K2 = gm/(gm + Gin) is accepted at about 0.97 with gm of 0.75 to 1.08 mS, while the pole stays within 0.25 % of R3f·C3 because the output conductance is below 1 µS (`doc/notes/ota_lp-single-stage.md`). The OTA draws about 129 µA at tt. The two-stage version of the first cut is described in `doc/notes/ota_lp-loop-gain.md`.
 
@@ -109,6 +109,7 @@ The savings come from the two-period trials (the search ends at 19.7 µs instead
 | `make test` | the measurement unit tests, then `signoff run` on `signoff/dogla.toml` and `signoff/int1_core.toml` |
 | `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner while designing |
 | `make crossings` | the shortest bench of each block at the supply, temperature and passive crossings, outside CI |
+| `make soak` | the power and decide benches on seeds 1 to 5 at every corner, outside CI (`doc/notes/power-soak.md`) |
 
 The project needs ngspice 45 with the XSPICE code models and d_cosim, Icarus Verilog 13 built with libvvp, KLayout with the kit's PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off tool. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
@@ -116,12 +117,13 @@ The project needs ngspice 45 with the XSPICE code models and d_cosim, Icarus Ver
 
 | folder | contents |
 | --- | --- |
-| `circuits/` | one subcircuit per leaf cell, and the levels `integ1`, `integ2`, `lpf`, `loop_filter` and `dogla` |
+| `circuits/` | one subcircuit per leaf cell, and the levels `integ1`, `integ2`, `lpf`, `loop_filter`, `power_stage` and `dogla` |
 | `rtl/` | `cal_sar.sv`, the start-up search |
 | `benches/` | plain ngspice decks, one per bench |
-| `dogla/` | the PWM stimulus generator, the measurements behind the benches, the device-voltage analysis and the run-time table |
+| `dogla/` | the PWM stimulus generator, the seeded soak patterns, the measurements behind the benches, the device-voltage analysis and the run-time table |
 | `layout/` | the klayout.db script that draws int1_core, and its picture |
 | `crossings/` | the configuration of the crossing corners |
+| `soak/` | the configuration of the soak seeds |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the review table, the crossings, the layout picture and the notes on design failures |
 | `tests/` | unit tests of the measurements, and the planted faults under `tests/faults/` |
