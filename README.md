@@ -51,19 +51,19 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from `.ci/run` of commit d1607d7 on a clean clone (`signoff run`, 77 minutes on 8 cores, SIGNOFF OPEN), unless a row names another run. The commits after it change only the pending list and the documents. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped or reached its time-out before the figure was measured. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit d699937 on a clean clone (`signoff run`, 69 minutes on 8 cores, SIGNOFF OPEN), unless a row names another run. The commits after it change only the pending list and the documents. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped or reached its time-out before the figure was measured. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.016 dB | | |
-| no_skip | skipped pulses over 130 µs | 0 | 0 in 98 periods | - (stop at 85.48 µs) | 0 in 98 periods |
+| no_skip | skipped pulses over 130 µs | 0 | 0 in 98 periods | - (stop at 97.36 µs) | - (stop at 77.60 µs) |
 | idd | VDD current over the window | 0.8 mA | 0.535 mA | | |
-| psrr | 20 kHz ripple rejection, zero input | 26 dB | 36.94 dB | - (stop at 81.77 µs) | 38.33 dB |
+| psrr | 20 kHz ripple rejection, zero input | 26 dB | 36.94 dB | - (stop at 49.23 µs) | 38.33 dB |
 | tau | worst time-constant error after the search | ±4 % | +0.33 % (code 15) | -2.04 % (code 4) | -0.61 % (code 28) |
 | tau_mc | the same over 8 samples at ss_cold | ±4 % | | -3.00 to -1.14 % (code 4 in every sample) | |
 | tau_uncal | error at the middle code | reported | +3.8 % | +20.0 % | -14.9 % |
 | cal_code_margin | distance of the code to the nearer end | 3 codes | 15 | 4 | 3 |
-| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -5.54 to +2.83 mV (6 of 8; samples 1 and 3 stop at 20.60 and 27.09 µs) | |
+| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -5.55 to +2.83 mV (7 of 8; sample 1 stops at 16.03 µs, in the search) | |
 | ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 69.0°, 55.1° | 88.3 dB, 73.5°, 60.8° | 80.3 dB, 66.6°, 51.3° |
 | ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 72.4°, 63.0° | 78.4°, 68.5° | 67.8°, 58.9° |
 | ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.6°, 70.5° | 79.0°, 77.1° | 76.7°, 61.9° |
@@ -73,7 +73,10 @@ The figures below come from `.ci/run` of commit d1607d7 on a clean clone (`signo
 | vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.52 V, 5.5 µA | 1.53 V, 1.6 µA | 1.62 V (gate to bulk of the latch PMOS of cal_cmp), 7.1 µA |
 | replica_skew | rising less falling delay from pwm_in to x | ±0.5 ns | -0.20 ns | -0.23 ns | -0.19 ns |
 | stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | 1.62 V (gate to bulk of the latch PMOS of cal_cmp) |
-| stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | 3.95 V, 4.44 V, 4.50 V |
+| stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | 4.27 V (XMNE of gate_drv), 4.44 V, 4.50 V |
+| power_stops, decide_stops | soak runs that stop, seed 1 | 0 | 1, 0 | 1, 0 | 0, 1 |
+| power_gate_gap, decide_gate_gap | shortest gap between the bridge gates | above 0 | -, 4.57 ns | -, 5.23 ns | 2.73 ns, - |
+| power_ipvdd_zero | PVDD current at zero input less the load's carrier current | 150 µA | - | - | 78 µA |
 
 The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners.
 
@@ -83,21 +86,25 @@ The crossings of supply, temperature and passives are recorded in `doc/crossings
 
 ## Run times
 
-ngspice runs at reltol 1e-4 with gear integration. The cal, offset, vddfirst, loop, ripple and stress decks cap the step at 10 ns and calcmp at 2 ns. The loop, ripple and stress decks use the KLU solver (`doc/notes/sim-klu.md`), and the cal, offset and vddfirst decks keep the Sparse solver with its relative pivot threshold raised to 0.1 (`doc/notes/sim-newton-runaway.md`, `doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints ngspice's `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums the elapsed time of each run by bench at the end of CI. The elapsed time is a run's CPU time when it has a core of its own.
+ngspice runs at reltol 1e-4 with gear integration. The cal, offset, vddfirst, loop, ripple, stress, power and decide decks cap the step at 10 ns and calcmp at 2 ns. The loop, ripple, stress, power and decide decks use the KLU solver (`doc/notes/sim-klu.md`), and the cal, offset and vddfirst decks keep the Sparse solver with its relative pivot threshold raised to 0.1 (`doc/notes/sim-newton-runaway.md`, `doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints ngspice's `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums the elapsed time of each run by bench at the end of CI. The elapsed time is a run's CPU time when it has a core of its own.
 
 | bench | runs | run minutes, sum | longest run, minutes |
 | --- | --- | --- | --- |
-| loop | 3 | 165.8 | 65.2 (tt; ss_cold stopped at 85.48 µs) |
-| offset | 8 | 110.0 | 18.1 (samples 1 and 3 stopped) |
-| ripple | 3 | 102.4 | 34.7 (ss_cold stopped at 81.77 µs) |
-| cal | 11 | 55.1 | 5.4 |
-| stress | 1 | 23.5 | 23.5 |
-| calcmp | 17 | 20.6 | 1.6 |
-| vddfirst | 3 | 11.3 | 3.8 |
-| nopower, noise, bias, OTA and replica benches | 21 | 3.6 | 0.5 |
-| all | 67 | 492.2 | |
+| loop | 3 | 95.6 | 47.4 (tt; ss_cold and ff_hot stopped) |
+| offset | 8 | 82.1 | 12.1 (sample 1 stopped) |
+| ripple | 3 | 60.0 | 24.1 (ss_cold stopped) |
+| cal | 11 | 42.2 | 4.5 |
+| stress | 1 | 19.3 | 19.3 |
+| calcmp | 11 | 12.1 | 1.2 |
+| vddfirst | 3 | 7.7 | 2.8 |
+| decide, power | 6 | 14.0 | 2.8 |
+| nopower, noise, bias, OTA and replica benches | 18 | 2.6 | 0.4 |
+| planted faults (calcmp twice, power once) | 9 | 7.0 | 1.3 (the three power runs reached their 8-minute time-out and have no rusage line) |
+| all | 76 | 343.0 | |
 
-The figures come from the clean-clone run of d1607d7, in which the runs shared 8 cores. It took 77 minutes wall, against 104 for the run of 2edea1d, which summed 504 run-minutes without its three runs that reached the 75-minute time-out. Every run of d1607d7 ended or stopped within its time-out. The stress run sets the wall time: signoff starts runs in the order of the rows, so the stress run, whose row is one of the project's own, started only after 51 minutes and ended at 75. The loop runs at tt and ff_hot, which started first, ended after 65 minutes. The budget of 180 CPU-minutes and 30 minutes wall stays listed in `signoff/pending` (ci_budget).
+The figures come from the clean-clone run of d699937, in which the runs shared 8 cores. The dogla configuration took 69 minutes wall and ended in SIGNOFF FAIL, because the planted fault gate_drv_sense_swap aims at a row that fails without it; that fault now stands in `signoff/pending`, and `make` stopped before the int1_core configuration, which passed in the runs before. The stress run sets the wall time of the rows: it started after 33 minutes and ended after 53. The fault runs then took 16 more minutes, most of it the three power runs of gate_drv_sense_swap, which reach their time-out. The budget of 180 CPU-minutes and 30 minutes wall stays listed in `signoff/pending` (ci_budget).
+
+The clean-clone run of d1607d7, before the soak benches, the new gate driver and the power stage level, took 77 minutes wall and 492 run-minutes. The loop at tt took 65 minutes there and 47 minutes here.
 
 The savings come from the two-period trials (the search ends at 19.7 µs instead of 26.3), the input held quiet through the search, the ripple period of 50 µs in place of a Hann window of 100 µs (`doc/notes/ripple-window.md`), KLU in the running benches, and benches that end with their last measurement.
 

@@ -31,3 +31,8 @@ The power bench prints `gate_gap_ns`, the shortest time from one device turning 
 | requests cross-coupled, sense cleared from the request | stops at 113.98 µs | stops at 59.70 µs | +2.73 ns |
 
 The overlaps of the first two lines sit at the narrow pulses and gaps of the pattern. At 94.795 µs in the run at tt with the sense cleared from the gate, the PMOS was on for 1.4 ns and the NMOS turned on 0.7 ns into it. Clearing from the sensed gate does not help there, because the runt gate never reaches the sense inverter's trip point.
+
+## Open points
+
+- The closest gap in the soak runs with the fix is 0.05 ns, at 129.945 µs in seed 2 at tt, in the segment of random widths with slow edges. There the NMOS gate rose just past 0.7 V for a moment and fell again, and the PMOS turned on 0.05 ns after it fell. A runt of the NMOS request that short does not clear the PMOS permission through XMCN, and the gate never reaches the mid-rail trip point of the sense inverter. Sense inverters skewed toward the device thresholds, as in the first cut of the driver (`gate_drv-dead-time-short.md`), would see such a runt.
+- The stress run at ff_hot of commit 5a62515 reports 4.27 V from gate to source on XMNE, the `en` device of the NMOS request, on a 3.6 V rail. With the landed driver the largest gate-source voltage of any hv device was 3.95 V, on the input level shifter. We have not yet looked at which node of the NAND4 stack moves. The stress_hv rows only report this figure.

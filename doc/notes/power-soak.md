@@ -9,22 +9,26 @@ Each bench prints `stops` (1 if the run ended before its stop time) and `reached
 
 ## Stops
 
-The runs below were made with `make soak` on scratch copies of the working tree, four copies sharing the 8 cores. Each cell gives the number of runs that stopped out of the seeds run, and for each stop the seed, the time and the node or device.
+The runs below were made with `make soak` on scratch copies of the working tree, four copies sharing the 8 cores, at nice 19 once a clean-clone CI started beside them. Runs that reached the 20-minute time-out there were run again with `signoff sim` once the machine was free, and a seed that is still missing from a cell was not run to its end. Each cell gives the number of runs that stopped out of the seeds that ran to a result, and for each stop the seed, the time and the node or device.
 
 | power, stops of the seeds run | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| landed gate_drv | 3 of 4: 1 (128.65 µs, gp), 2 (54.94 µs, gate of XMG4N), 3 (60.25 µs, ESD diode to vss) | 2 of 4: 1 (64.88 µs, gp), 4 (53.55 µs, gate of XMG4N) | 0 of 4 |
-| sense cleared when the other gate rises | 0 of 3 | 2 of 4: 1 (64.88 µs, gp), 4 (48.88 µs, ESD diode to pvdd) | 1 of 3: 3 (105.21 µs, substrate diode of that ESD device) |
-| the same, gate chains a quarter as wide, 18.6 kohm sense | 1 of 2: 1 (125.85 µs, ESD diode to pvdd) | 0 of 2 | 0 of 1 |
-| requests cross-coupled, sense cleared from the request | 1 of 2: 1 (113.98 µs, ESD diode to pvdd) | 1 of 1: 1 (59.70 µs, substrate diode of that ESD device) | 0 of 1 |
+| landed gate_drv | 4 of 5: 1 (128.65 µs, gp), 2 (54.94 µs, gate of XMG4N), 3 (60.25 µs, ESD diode to vss), 5 (59.37 µs, substrate diode of the ESD device to pvdd) | 2 of 5: 1 (64.88 µs, gp), 4 (53.55 µs, gate of XMG4N) | 0 of 5 |
+| sense cleared when the other gate rises | 1 of 4: 4 (122.66 µs, ESD diode to pvdd) | 2 of 4: 1 (64.88 µs, gp), 4 (48.88 µs, ESD diode to pvdd) | 1 of 3: 3 (105.21 µs, substrate diode of the ESD device to pvdd) |
+| the same, gate chains a quarter as wide, 18.6 kohm sense | 2 of 4: 1 (125.85 µs, ESD diode to pvdd), 4 (129.38 µs, ESD diode to pvdd) | 0 of 5 | 0 of 5 |
+| requests cross-coupled, sense cleared from the request | 4 of 5: 1 (113.98 µs, ESD diode to pvdd), 3 (57.72 µs, substrate diode of the ESD device to pvdd), 4 (64.27 µs, ESD diode to pvdd), 5 (109.46 µs, gp) | 2 of 5: 1 (59.70 µs, substrate diode of the ESD device to pvdd), 5 (59.37 µs, ESD diode to pvdd) | 1 of 5: 2 (129.94 µs, ESD diode to pvdd) |
 
 | decide, stops of the seeds run | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| landed gate_drv | 0 of 4 | 0 of 3 | 2 of 4: 2 (12.86 µs, gp), 4 (16.43 µs, source of the bridge NMOS) |
-| sense cleared when the other gate rises | 0 of 3 | 0 of 3 | 1 of 3: 3 (65.69 µs, gp) |
-| the same, gate chains a quarter as wide, 18.6 kohm sense | 0 of 1 | 0 of 1 | 1 of 1: 1 (33.08 µs, ESD diode to pvdd) |
-| requests cross-coupled, sense cleared from the request | 0 of 1 | 0 of 1 | 1 of 1: 1 (56.76 µs, gp) |
+| landed gate_drv | 1 of 5: 5 (79.30 µs, gp) | 0 of 5 | 2 of 5: 2 (12.86 µs, gp), 4 (16.43 µs, source of the bridge NMOS) |
+| sense cleared when the other gate rises | 0 of 3 | 0 of 4 | 1 of 4: 3 (65.69 µs, gp) |
+| the same, gate chains a quarter as wide, 18.6 kohm sense | 0 of 4 | 0 of 4 | 1 of 4: 1 (33.08 µs, ESD diode to pvdd) |
+| requests cross-coupled, sense cleared from the request | 0 of 5 | 0 of 5 | 3 of 5: 1 (56.76 µs, gp), 3 (4.35 µs, source of the bridge NMOS), 4 (27.68 µs, gp) |
 
 The stop of seed 1 at ss_cold falls at the same instant, 64.8821 µs, with and without the first version of the overlap fix. It lies 2 ns into a falling input edge of 5.5 ns, while the output level shifter flips and the gate chain of the bridge PMOS is about to answer, as in the two-minute reproducer that showed the stops to need a latch flipping inside a long time step.
 
 Time points come to 930 to 1,020 a PWM period in `power` and about 450 a decision in `decide` at every corner, against the 700 a period that the running loop may take.
+
+## What the record shows
+
+None of the three changes brings the stop rate to zero. The overlap fix is kept for its own sake (`gate_drv-overlap.md`), and the gate chains a quarter as wide are not, because their runt overlaps grow to -1.7 to -2.0 ns. Most stops now sit in the ESD diodes at `out` or on the bridge PMOS gate, where the coil current commutates in the dead time, which is where clamps sized for the coil current come in next. power_stops and decide_stops stay in `signoff/pending` with the stops of seed 1.
