@@ -49,7 +49,7 @@ XMBN2 pbuf psense vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; 450 ohm, small against
 XMBP2 pbuf psense pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 730 ohm, small against the delay resistor
 XRP1 pbuf prc vss rppd w=0.5u l=29u ; 15 kohm, with XCP1 about 3 ns to mid-rail
 XCP1 prc vss cap_cmim w=14u l=14u ; 294 fF
-XMCP prc gp1 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ; clears the delay while the PMOS is requested
+XMCP prc gp1 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ; clears the delay while the PMOS is requested, about 0.5 mA into the 294 fF node
 XMDN2 prcb prc vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; squares the RC edge
 XMDP2 prcb prc pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
 XMDN3 phigh prcb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; restores the polarity for the NAND
