@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/dogla.toml
 CORNER ?= tt
 
-.PHONY: build typ test unit signoff sim clean crossings soak
+.PHONY: build typ test unit signoff sim clean crossings soak probe
 
 build: build/rtl/cal_sar.vvp build/stimuli/pwm_m08.inc build/layout/int1_core.gds build/int1_core/int1_core.spice
 
@@ -70,3 +70,10 @@ soak: build
 	  sed "s/decide_s1\.inc/decide_s$$s.inc/" benches/decide.sp > build/soak/decide_s$$s.sp; \
 	done
 	$(SIGNOFF) sim soak/dogla.toml $(SOAK_BENCHES) --corner tt,ss_cold,ff_hot --out build/soak/runs -j 8
+
+# NEWTON PROBE
+# Reruns one run folder of signoff with a probe that prints node voltages at every Newton
+# iteration from FROM on, outside CI, for example
+# make probe RUN=build/signoff/dogla/spec/power/tt FROM=113.97e-6 NODES=out,xdut.gp,xdut.gn
+probe:
+	$(PYTHON) -m dogla.newton_probe $(RUN) build/probe/$(notdir $(RUN)) --from $(FROM) --nodes $(NODES)

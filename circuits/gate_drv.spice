@@ -56,21 +56,20 @@ XMDN3 phigh prcb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; restores the polarity f
 XMDP3 phigh prcb pvdd pvdd sg13_hv_pmos w=2.5u l=0.5u ng=1 ; 2.5 times the NMOS W
 
 * PMOS GATE CHAIN
-XMG1N gp1 gpx vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; taper about 4 per stage toward the 8800u gate
-XMG1P gp1 gpx pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 2.5 times the NMOS W
-XMG2N gp2 gp1 vss vss sg13_hv_nmos w=16u l=0.6u ng=2 ; taper 4
-XMG2P gp2 gp1 pvdd pvdd sg13_hv_pmos w=40u l=0.5u ng=4 ; taper 4
-XMG3N gp3 gp2 vss vss sg13_hv_nmos w=64u l=0.6u ng=8 ; taper 4
-XMG3P gp3 gp2 pvdd pvdd sg13_hv_pmos w=160u l=0.5u ng=16 ; taper 4
-XMG4N gp gp3 vss vss sg13_hv_nmos w=250u l=0.6u ng=26 ; pulls the bridge PMOS gate down in under 1 ns
-XMG4P gp gp3 pvdd pvdd sg13_hv_pmos w=600u l=0.5u ng=60 ; pulls the bridge PMOS gate up in about 1 ns
+* The final stage turns the bridge PMOS on through a narrow pull-down, so gp
+* falls in about 3 ns and out switches softly, and turns it off through a wide
+* pull-up in about 1 ns, which keeps the dead time short.
+XMG1N gp1 gpx vss vss sg13_hv_nmos w=24u l=0.6u ng=3 ; drives the 1.8 pF input of the final stage in about 0.5 ns
+XMG1P gp1 gpx pvdd pvdd sg13_hv_pmos w=60u l=0.5u ng=6 ; 2.5 times the NMOS W
+XMG2N gp gp1 vss vss sg13_hv_nmos w=48u l=0.6u ng=6 ; turn-on, about 3 ns fall of the 8800u gate
+XMG2P gp gp1 pvdd pvdd sg13_hv_pmos w=600u l=0.5u ng=60 ; turn-off, about 1 ns rise of the 8800u gate, holds it against the drain kick
 
 * NMOS GATE CHAIN
 XMH1N gn1 gny vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; taper about 4 per stage toward the 2400u gate
 XMH1P gn1 gny pvdd pvdd sg13_hv_pmos w=10u l=0.5u ng=1 ; 2.5 times the NMOS W
 XMH2N gn2 gn1 vss vss sg13_hv_nmos w=16u l=0.6u ng=2 ; taper 4
 XMH2P gn2 gn1 pvdd pvdd sg13_hv_pmos w=40u l=0.5u ng=4 ; taper 4
-XMH3N gn gn2 vss vss sg13_hv_nmos w=64u l=0.6u ng=8 ; pulls the bridge NMOS gate down in about 1 ns
-XMH3P gn gn2 pvdd pvdd sg13_hv_pmos w=160u l=0.5u ng=16 ; pulls the bridge NMOS gate up in about 1 ns
+XMH3N gn gn2 vss vss sg13_hv_nmos w=64u l=0.6u ng=8 ; turn-off, about 1 ns fall, holds the gate against the drain kick
+XMH3P gn gn2 pvdd pvdd sg13_hv_pmos w=40u l=0.5u ng=4 ; turn-on, about 3 ns rise of the 2400u gate, so out switches softly
 
 .ends
