@@ -63,11 +63,17 @@ Xflpf fspb fsnb fv3p fv3n fvcm fib3 frst 0 0 0 0 vdd vdd 0 lpf
 Cfw1p fv1p 0 10f   ; estimated wire load, as in loop_filter
 Cfw1n fv1n 0 10f
 
+* SUMMING UNIT PROBE
+* One more unit takes the step on mid into a source at the summing level, so its current
+* gives the lag with which the step reaches the summing nodes.
+Xprobe mid probe 0 sum_resistor
+Vprobe probe 0 0.8
+
 .save v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n)
 + v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 + v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa)
-+ v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit)
++ v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit) i(vprobe)
 * The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
 .tran 20n 29u 0 10n
 
@@ -75,6 +81,6 @@ Cfw1n fv1n 0 10f
 run
 rusage everything
 rusage totiter
-wrdata cal.txt v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0) v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa) v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit)
+wrdata cal.txt v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0) v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa) v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit) i(vprobe)
 .endc
 .end

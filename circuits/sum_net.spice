@@ -1,17 +1,17 @@
 .subckt sum_net x xb mid out pvdd sp sn cal drive runb vref vdd vss
 
 * SP INPUTS
-XRxp  x   fxp   vss rppd w=2u l=2461u   ; R 318k unit, 2u is the kit's precision width for matching
-XRxbp xb  fxbp  vss rppd w=2u l=2461u   ; unit R
-XRmp  mid fmp   vss rppd w=2u l=2461u   ; unit R
+XRxp  x   fxp   vss sum_resistor   ; R 318k unit, eight rppd runs at the kit's precision width of 2u
+XRxbp xb  fxbp  vss sum_resistor   ; unit R
+XRmp  mid fmp   vss sum_resistor   ; unit R
 
 * SN INPUTS
-XRon  out fon   vss rppd w=2u l=2461u   ; unit R
-XRxbn xb  fxbn  vss rppd w=2u l=2461u   ; unit R
-XRhu1 pvdd hu   vss rppd w=2u l=2461u   ; two units in series make the 2R to pvdd
-XRhu2 hu  fhn   vss rppd w=2u l=2461u   ; unit R
-XRhl1 fhn hl    vss rppd w=2u l=2461u   ; two units in series make the 2R to vss
-XRhl2 hl  vss   vss rppd w=2u l=2461u   ; unit R
+XRon  out fon   vss sum_resistor   ; unit R
+XRxbn xb  fxbn  vss sum_resistor   ; unit R
+XRhu1 pvdd hu   vss sum_resistor   ; two units in series make the 2R to pvdd
+XRhu2 hu  fhn   vss sum_resistor   ; unit R
+XRhl1 fhn hl    vss sum_resistor   ; two units in series make the 2R to vss
+XRhl2 hl  vss   vss sum_resistor   ; unit R
 
 * T-SWITCH SHUNTS
 * Each far node is held at vss by an hv NMOS whenever the loop is not running,
@@ -47,10 +47,10 @@ XNcb  calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
 * of a normal path, so the ramp sees the same R + Ron as the running loop. Outside
 * the ramp one branch of each side crosses over, which stops the differential current
 * but keeps the common-mode current and the load on vref unchanged.
-XRcp1 vref fcp1 vss rppd w=2u l=2461u   ; unit R
-XRcp2 vref fcp2 vss rppd w=2u l=2461u   ; unit R
-XRcn1 vss  fcn1 vss rppd w=2u l=2461u   ; unit R
-XRcn2 vss  fcn2 vss rppd w=2u l=2461u   ; unit R
+XRcp1 vref fcp1 vss sum_resistor   ; unit R
+XRcp2 vref fcp2 vss sum_resistor   ; unit R
+XRcn1 vss  fcn1 vss sum_resistor   ; unit R
+XRcn2 vss  fcn2 vss sum_resistor   ; unit R
 XPcp1 fcp1 calb   sp vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; the normal path's switch
 XPcp2 fcp2 driveb sp vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; as above
 XPcn1 fcn1 driveb sn vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; as above
@@ -67,3 +67,20 @@ Cwsp sp vss 20f   ; estimated wire load
 Cwsn sn vss 20f   ; estimated wire load
 
 .ends sum_net
+
+* SEGMENTED UNIT
+* The 318k unit is drawn as a serpentine of eight equal runs, and each run is one device
+* here, so the 0.57 pF of the strip is spread along it. One device puts that capacitance at
+* its two ends and shows no delay, while the strip delays its current by about 27 ns at
+* ss_cold (doc/notes/sum_net-resistor-segments.md). Every unit of the network is this one,
+* so the ratios between the paths stay as they were.
+.subckt sum_resistor a b bulk
+XR1 a  n1 bulk rppd w=2u l=307.625u   ; an eighth of the unit, eight runs come within 2 % of the delay of sixteen
+XR2 n1 n2 bulk rppd w=2u l=307.625u   ; an eighth
+XR3 n2 n3 bulk rppd w=2u l=307.625u   ; an eighth
+XR4 n3 n4 bulk rppd w=2u l=307.625u   ; an eighth
+XR5 n4 n5 bulk rppd w=2u l=307.625u   ; an eighth
+XR6 n5 n6 bulk rppd w=2u l=307.625u   ; an eighth
+XR7 n6 n7 bulk rppd w=2u l=307.625u   ; an eighth
+XR8 n7 b  bulk rppd w=2u l=307.625u   ; an eighth
+.ends sum_resistor

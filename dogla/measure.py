@@ -131,6 +131,44 @@ def edge_skew(time, inputs, outputs, input_level, output_level, start, stop, lim
     return means[0] - means[1]
 
 
+def loop_delays(time, compare, out, pvdd, start, stop, limit):
+    """Delays from the comparator input crossing zero to each rising and each falling out edge inside the window.
+
+    The out edges pass through pvdd/3 and 2 pvdd/3 and are timed at half of pvdd, so ringing in the
+    dead time counts once. An out edge must follow a zero crossing of its own sense within limit,
+    with no crossing of the other sense in between.
+    """
+    time = np.asarray(time, dtype=float)
+    compare = np.asarray(compare, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if time.size < 2 or compare.size != time.size or out.size != time.size:
+        raise MeasureError(f"loop delay needs equal records, got {time.size}, {compare.size} and {out.size} points")
+    if not (np.all(np.isfinite(compare)) and np.all(np.isfinite(out)) and math.isfinite(pvdd) and pvdd > 0):
+        raise MeasureError("loop delay over values that are not finite")
+    window(time, out, start, stop)
+
+    result = {}
+    for rising in (True, False):
+        sense = "rising" if rising else "falling"
+        level = out if rising else pvdd - out
+        edges = hysteresis_rises(time, level, pvdd / 3, 2 * pvdd / 3)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        own = crossings(time, compare, 0.0, rising)
+        other = crossings(time, compare, 0.0, not rising)
+        if edges.size == 0:
+            raise MeasureError(f"no {sense} out edge between {start:g} and {stop:g} s")
+        lags = []
+        for edge in edges:
+            before = own[own <= edge]
+            if before.size == 0 or edge - before[-1] > limit:
+                raise MeasureError(f"{sense} out edge at {edge:g} s has no {sense} comparator crossing within {limit:g} s")
+            if np.any((other > before[-1]) & (other <= edge)):
+                raise MeasureError(f"{sense} out edge at {edge:g} s follows a comparator crossing of the other sense")
+            lags.append(edge - before[-1])
+        result[rising] = np.array(lags)
+    return result[True], result[False]
+
+
 def on_intervals(time, values, level):
     """Spans in which values lie above level, with interpolated ends; a span open at either end of the record is cut there."""
     time = np.asarray(time, dtype=float)
@@ -285,6 +323,62 @@ def first_order(time, values, start, stop):
     if tau <= 0 or spread > 0.01 * tau:
         raise MeasureError(f"first-order fit gave tau {tau:g} s +/- {spread:g} s")
     return base + step, tau
+
+
+def half_time(time, values, start, settle):
+    """First time after start at which values have made half of their change from start to settle."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or not np.all(np.isfinite(values)):
+        raise MeasureError(f"a step needs a finite record, got {time.size} times and {values.size} values")
+    if not time[0] <= start < settle <= time[-1]:
+        raise MeasureError(f"step from {start:g} to {settle:g} s outside the run, {time[0]:g} to {time[-1]:g} s")
+    base = np.interp(start, time, values)
+    final = np.interp(settle, time, values)
+    if final == base or abs(final - base) < 1e-9 * max(abs(final), abs(base)):
+        raise MeasureError(f"no step between {start:g} and {settle:g} s")
+    keep = (time >= start) & (time <= settle)
+    t = np.concatenate([[start], time[keep], [settle]])
+    v = np.concatenate([[base], values[keep], [final]])
+    passes = crossings(t, v, (base + final) / 2, rising=final > base)
+    return passes[0]
+
+
+def mean_lag(time, reference, response, start, stop):
+    """Mean lag of response behind reference over one step, both scaled to run from 0 at start to 1 at stop.
+
+    This is the area between the two scaled steps, which for a pure delay is the delay itself.
+    Both must have settled by stop.
+    """
+    time = np.asarray(time, dtype=float)
+    scaled = []
+    for name, values in (("reference", reference), ("response", response)):
+        values = np.asarray(values, dtype=float)
+        if values.size != time.size or not np.all(np.isfinite(values)):
+            raise MeasureError(f"lag needs a finite {name} of {time.size} points")
+        window(time, values, start, stop)
+        base, final = np.interp(start, time, values), np.interp(stop, time, values)
+        if abs(final - base) <= 1e-9 * max(abs(final), abs(base)):
+            raise MeasureError(f"the {name} makes no step between {start:g} and {stop:g} s")
+        scaled.append((values - base) / (final - base))
+    return (mean(time, scaled[0], start, stop) - mean(time, scaled[1], start, stop)) * (stop - start)
+
+
+def delayed(time, values, lag):
+    """values(t - lag) on the same time points, held at its first value before the record."""
+    return np.interp(np.asarray(time) - lag, time, values)
+
+
+def fewest_within(figures, reference, tolerance):
+    """Smallest key whose figure lies within tolerance (a fraction) of the figure at reference."""
+    if reference not in figures:
+        raise MeasureError(f"no figure at {reference} among {sorted(figures)}")
+    if any(not math.isfinite(value) for value in figures.values()):
+        raise MeasureError(f"figures that are not finite: {figures}")
+    target = figures[reference]
+    if target <= 0:
+        raise MeasureError(f"reference figure {target} is not positive")
+    return min(key for key, value in figures.items() if abs(value / target - 1) <= tolerance)
 
 
 def worst_signed(values):

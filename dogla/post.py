@@ -8,7 +8,9 @@ import numpy as np
 from dogla import measure
 from dogla.benches import TAU_TARGET, load_divider, report
 
+CARRIER = 1 / 768e3
 WAVE_NAMES = ["pwm_in", "out", "recv", "mid", "pvdd", "cal_done", "ivdd", "spa", "sna"]
+LOOP_NAMES = WAVE_NAMES + ["v2p", "v2n", "v3p", "v3n"]
 CAL_NAMES = ["x", "out", "mid", "half", "vref", "cal_done", "drive",
              "v1p", "v1n", "v2p", "v2n", "v3p", "v3n", "spa", "sna", "c4", "c3", "c2", "c1", "c0"]
 
@@ -24,7 +26,7 @@ def calibrated(time, v, vdd, start):
 
 def loop(folder, vdd):
     start, stop = 29e-6, 159e-6
-    time, v = measure.load_wrdata(folder / "loop.txt", WAVE_NAMES)
+    time, v = measure.load_wrdata(folder / "loop.txt", LOOP_NAMES)
     done = calibrated(time, v, vdd, start)
 
     pvdd = measure.mean(time, v["pvdd"], start, stop)
@@ -36,6 +38,11 @@ def loop(folder, vdd):
     expected = 0.8 * pvdd / 2 * load_divider(10e3)
     _, level = measure.window(time, (v["spa"] + v["sna"]) / 2, start, stop)
 
+    # cmp_ct decides on the sum of both differential inputs, because its two pairs have equal gm
+    compare = v["v2p"] - v["v2n"] + v["v3p"] - v["v3n"]
+    rising, falling = measure.loop_delays(time, compare, v["out"], pvdd, start, stop, CARRIER / 4)
+    delay_rise, delay_fall = np.median(rising), np.median(falling)
+
     return dict(
         cal_done_us=done * 1e6,
         periods=periods,
@@ -44,12 +51,14 @@ def loop(folder, vdd):
         idd_ma=-measure.mean(time, v["ivdd"], start, stop) * 1e3,
         sum_level_min_v=level.min(),
         sum_level_max_v=level.max(),
+        loop_delay_ns=(delay_rise + delay_fall) / 2 * 1e9,
+        loop_delay_rise_ns=delay_rise * 1e9,
+        loop_delay_fall_ns=delay_fall * 1e9,
     )
 
 
 # RIPPLE
 
-CARRIER = 1 / 768e3
 RIPPLE_HZ = 20e3
 SETTLED = 29e-6
 # The load's mean still drifts by a few millivolts over the first 15 us of running,
@@ -121,7 +130,7 @@ def stage_fit(time, v, error, start, stop):
 
 
 def cal(folder, vdd):
-    time, v = measure.load_wrdata(folder / "cal.txt", CAL_NAMES + FIXED_NAMES + ["limit"])
+    time, v = measure.load_wrdata(folder / "cal.txt", CAL_NAMES + FIXED_NAMES + ["limit", "probe"])
     step_up = 21e-6
     start, stop = step_up - 0.5e-6, time[-1]
     calibrated(time, v, vdd, step_up - 1e-6)
@@ -156,10 +165,17 @@ def cal(folder, vdd):
     cal_switch = max((at("fcp1") - at("spa")) / (at("vref") - at("fcp1")), (at("sna") - at("fcn1")) / at("fcn1"))
 
     # both filters from the step on mid
-    error = v["mid"] - v["half"]
+    # The step reaches the summing nodes through the distributed strip of a unit resistor, tens of
+    # ns late. The fits have no delay term and turned that lag into a tau3 about 5 % long at tt,
+    # so they take the error as delayed by the mean lag of a probe unit on the same step.
+    lag = measure.mean_lag(time, v["mid"], v["probe"], step_up - 0.2e-6, step_up + 1.5e-6)
+    if not -1e-9 < lag < 0.5e-6:
+        raise measure.MeasureError(f"the summing unit lags the step on mid by {lag:g} s")
+    error = measure.delayed(time, v["mid"] - v["half"], lag)
     tau1, tau2, tau3, k2 = stage_fit(time, v, error, start, stop)
     fixed = {"v1p": v["fv1p"], "v1n": v["fv1n"], "v2p": v["fv2p"], "v2n": v["fv2n"], "v3p": v["fv3p"], "v3n": v["fv3n"]}
-    fixed_tau1, fixed_tau2, fixed_tau3, fixed_k2 = stage_fit(time, fixed, v["fmid"] - v["half"], start, stop)
+    fixed_error = measure.delayed(time, v["fmid"] - v["half"], lag)
+    fixed_tau1, fixed_tau2, fixed_tau3, fixed_k2 = stage_fit(time, fixed, fixed_error, start, stop)
 
     # T-switch of the mid input of the second filter, at rest before the step
     current = measure.mean(time, (v["mid"] - v["fmid"]) / 10.0, start, step_up - 0.05e-6)
@@ -190,10 +206,34 @@ def cal(folder, vdd):
         cal_switch_pct=100 * cal_switch,
         sum_level_cal_min_v=min(levels),
         sum_level_cal_max_v=max(levels),
+        unit_lag_ns=lag * 1e9,
     )
 
 
-BENCHES = {"loop": loop, "ripple": ripple, "offset": offset, "cal": cal, "ripple_windows": ripple_windows}
+# SUMMING RESISTOR SEGMENTS
+
+SEGMENT_NAMES = ["step", "one", "drawn", "4", "8", "16"]
+SEGMENT_SETTLED = 300e-9
+
+
+def segments(folder, vdd):
+    time, v = measure.load_wrdata(folder / "segments.txt", SEGMENT_NAMES)
+    drive = measure.half_time(time, v["step"], 0.0, SEGMENT_SETTLED)
+    delay = {name: measure.half_time(time, v[name], 0.0, SEGMENT_SETTLED) - drive for name in SEGMENT_NAMES[1:]}
+    counts = {1: delay["one"], 4: delay["4"], 8: delay["8"], 16: delay["16"]}
+    return dict(
+        delay_one_ns=delay["one"] * 1e9,
+        delay_drawn_ns=delay["drawn"] * 1e9,
+        delay_4_ns=delay["4"] * 1e9,
+        delay_8_ns=delay["8"] * 1e9,
+        delay_16_ns=delay["16"] * 1e9,
+        drawn_gap_pct=measure.percent_error(delay["drawn"], delay["16"]),
+        segments_needed=measure.fewest_within(counts, 16, 0.05),
+    )
+
+
+BENCHES = {"loop": loop, "ripple": ripple, "offset": offset, "cal": cal, "ripple_windows": ripple_windows,
+           "segments": segments}
 
 
 def main(argv):

@@ -165,6 +165,59 @@ def test_edge_skew_window_outside_run():
 
 
 
+# LOOP DELAY
+
+def loop_case(rise_lag, fall_lag, count=20, pvdd=3.3):
+    """A comparator input that crosses zero up at each PWM rise and down at each fall, and out lagging it."""
+    rises, falls = pwm.edges(0.8, 10e3, count * PERIOD)
+    knots = [(0.0, -0.05)]
+    for rise, fall, following in zip(rises, falls, rises[1:] + [count * PERIOD + rises[0]]):
+        knots += [(rise, 0.0), ((rise + fall) / 2, 0.05), (fall, 0.0), ((fall + following) / 2, -0.05)]
+    compare = np.array(knots).T
+    out = np.array(pwm.pwl_points([r + rise_lag for r in rises], [f + fall_lag for f in falls], pvdd)).T
+    time = np.unique(np.concatenate([np.linspace(0, count * PERIOD, 20001), compare[0], out[0]]))
+    return time, np.interp(time, *compare), np.interp(time, *out)
+
+
+@pytest.mark.parametrize("rise_lag, fall_lag", [(60e-9, 40e-9), (40e-9, 60e-9)])
+def test_loop_delays_both_senses(rise_lag, fall_lag):
+    time, compare, out = loop_case(rise_lag, fall_lag)
+    rising, falling = measure.loop_delays(time, compare, out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+    # out reaches half of pvdd half-way up its 1 ns edge
+    assert rising == pytest.approx(np.full(10, rise_lag + 0.5e-9), abs=1e-12)
+    assert falling == pytest.approx(np.full(10, fall_lag + 0.5e-9), abs=1e-12)
+
+
+def test_loop_delays_reject_an_inverted_out():
+    time, compare, out = loop_case(50e-9, 50e-9)
+    with pytest.raises(MeasureError, match="other sense|no rising"):
+        measure.loop_delays(time, compare, 3.3 - out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+    with pytest.raises(MeasureError, match="other sense|no rising"):
+        measure.loop_delays(time, -compare, out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+
+
+def test_loop_delays_reject_an_edge_beyond_the_limit():
+    time, compare, out = loop_case(200e-9, 50e-9)
+    with pytest.raises(MeasureError, match="within"):
+        measure.loop_delays(time, compare, out, 3.3, 2 * PERIOD, 12 * PERIOD, 100e-9)
+
+
+def test_loop_delays_need_out_edges():
+    time, compare, out = loop_case(50e-9, 50e-9)
+    with pytest.raises(MeasureError, match="no rising out edge"):
+        measure.loop_delays(time, compare, np.zeros_like(out), 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+
+
+def test_loop_delays_reject_garbled_records():
+    time, compare, out = loop_case(50e-9, 50e-9)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.loop_delays(time, np.where(time > 5 * PERIOD, np.nan, compare), out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+    with pytest.raises(MeasureError, match="equal records"):
+        measure.loop_delays(time, compare[:-1], out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.loop_delays(time, compare, out, 3.3, 2 * PERIOD, 30 * PERIOD, PERIOD / 4)
+
+
 def bridge_gates(nmos_on, pmos_on, rail=3.3, stop=1e-6, edge=0.02e-9):
     """gn and gp from the spans in which each device is on, with short linear edges."""
     time = np.linspace(0, stop, 200001)
@@ -349,6 +402,72 @@ def test_first_order_fit_rejects_flat_noise():
     time = np.linspace(0, 10e-6, 201)
     with pytest.raises(MeasureError):
         measure.first_order(time, np.zeros_like(time), 1e-6, 5e-6)
+
+
+# STEP DELAYS
+
+def test_half_time_of_an_exponential():
+    time = np.linspace(0, 400e-9, 8001)
+    tau = 20e-9
+    rising = np.where(time > 10e-9, 8.5e-6 * (1 - np.exp(-(time - 10e-9) / tau)), 0.0)
+    assert measure.half_time(time, rising, 0.0, 300e-9) == pytest.approx(10e-9 + tau * math.log(2), abs=0.01e-9)
+    assert measure.half_time(time, 1.0 - rising, 0.0, 300e-9) == pytest.approx(10e-9 + tau * math.log(2), abs=0.01e-9)
+
+
+def test_half_time_rejects_no_step_and_garbled_records():
+    time = np.linspace(0, 400e-9, 801)
+    with pytest.raises(MeasureError, match="no step"):
+        measure.half_time(time, np.full_like(time, 2e-6), 0.0, 300e-9)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.half_time(time, np.where(time > 50e-9, np.nan, 0.0), 0.0, 300e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.half_time(time, time, 0.0, 500e-9)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.half_time(time, time[:-1], 0.0, 300e-9)
+
+
+def test_mean_lag_of_a_delayed_step():
+    time = np.linspace(0, 2e-6, 20001)
+    step = np.clip((time - 0.5e-6) / 10e-9, 0, 1) * 0.04 + 1.65
+    late = 1e-7 * np.clip((time - 0.53e-6) / 10e-9, 0, 1) + 2.6e-6
+    assert measure.mean_lag(time, step, late, 0.3e-6, 1.5e-6) == pytest.approx(30e-9, abs=1e-12)
+    assert measure.mean_lag(time, late, step, 0.3e-6, 1.5e-6) == pytest.approx(-30e-9, abs=1e-12)
+    # an exponential response lags by its time constant
+    slow = np.where(time > 0.505e-6, 1 - np.exp(-(time - 0.505e-6) / 20e-9), 0.0)
+    assert measure.mean_lag(time, step, slow, 0.3e-6, 1.5e-6) == pytest.approx(20e-9, abs=0.05e-9)
+
+
+def test_mean_lag_rejects_flat_and_garbled_records():
+    time = np.linspace(0, 2e-6, 2001)
+    step = np.where(time > 0.5e-6, 1.0, 0.0)
+    with pytest.raises(MeasureError, match="no step"):
+        measure.mean_lag(time, step, np.full_like(time, 2e-6), 0.3e-6, 1.5e-6)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.mean_lag(time, step, np.where(time > 1e-6, np.nan, step), 0.3e-6, 1.5e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.mean_lag(time, step, step, 0.3e-6, 2.5e-6)
+
+
+def test_delayed_shifts_and_holds():
+    time = np.arange(5.0)
+    assert np.allclose(measure.delayed(time, time * 2, 1.5), [0.0, 0.0, 1.0, 3.0, 5.0])
+
+
+def test_fewest_within_both_orders():
+    delays = {1: 0.13, 4: 24.9, 8: 26.7, 16: 27.3}
+    assert measure.fewest_within(delays, 16, 0.05) == 8
+    assert measure.fewest_within(dict(reversed(delays.items())), 16, 0.05) == 8
+    assert measure.fewest_within({16: 27.3, 4: 26.5, 8: 26.0, 1: 0.1}, 16, 0.05) == 4
+    assert measure.fewest_within({1: 0.1, 16: 27.3}, 16, 0.05) == 16
+
+
+def test_fewest_within_rejects_bad_figures():
+    with pytest.raises(MeasureError, match="no figure"):
+        measure.fewest_within({1: 0.1, 8: 26.7}, 16, 0.05)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.fewest_within({1: 0.1, 16: float("nan")}, 16, 0.05)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.fewest_within({1: 0.1, 16: 0.0}, 16, 0.05)
 
 
 def test_worst_signed_both_orders():

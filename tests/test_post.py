@@ -40,6 +40,19 @@ def loop_waves(time, modulation=0.8, load=None, drop=None, ripple=0.0, done_at=2
     return [pwm_in, out, recv, mid, pvdd, done, ivdd, level, level]
 
 
+def comparator_waves(time, rise_lead=40e-9, fall_lead=40e-9, modulation=0.8, vcm=0.66):
+    """v2p, v2n, v3p and v3n whose summed difference crosses zero ahead of each out edge of loop_waves."""
+    rises, falls = pwm.edges(modulation, 10e3, time[-1] + 1302e-9)
+    knots = [(0.0, -0.02)]
+    for rise, fall, following in zip(rises, falls, rises[1:]):
+        knots += [(rise + 50e-9 - rise_lead, 0.0), ((rise + fall) / 2, 0.02),
+                  (fall + 50e-9 - fall_lead, 0.0), ((fall + following) / 2, -0.02)]
+    compare = np.interp(time, *np.array(knots).T)
+    v2 = 0.3 * compare
+    v3 = compare - v2
+    return [vcm + v2 / 2, vcm - v2 / 2, vcm + v3 / 2, vcm - v3 / 2]
+
+
 @pytest.fixture
 def grid():
     return np.arange(0, 166e-6, 5e-9)
@@ -48,21 +61,47 @@ def grid():
 def test_loop_counts_and_gain(tmp_path, grid):
     expected = 0.8 * PVDD / 2 * load_divider(10e3)
     load = expected * 10 ** (0.2 / 20) * np.sin(2 * math.pi * 10e3 * grid)
-    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load))
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load) + comparator_waves(grid))
     figures = post.loop(tmp_path, VDD)
     assert figures["skipped_pulses"] == 0
     assert figures["gain_err_db"] == pytest.approx(0.2, abs=0.01)
     assert figures["idd_ma"] == pytest.approx(0.5, rel=1e-6)
 
 
+@pytest.mark.parametrize("rise_lead, fall_lead", [(40e-9, 20e-9), (20e-9, 40e-9)])
+def test_loop_delay(tmp_path, grid, rise_lead, fall_lead):
+    # out steps between two 5 ns samples, so its crossing is known to 2.5 ns
+    load = 0.7 * np.sin(2 * math.pi * 10e3 * grid)
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load) + comparator_waves(grid, rise_lead, fall_lead))
+    figures = post.loop(tmp_path, VDD)
+    assert figures["loop_delay_rise_ns"] == pytest.approx(rise_lead * 1e9, abs=2.6)
+    assert figures["loop_delay_fall_ns"] == pytest.approx(fall_lead * 1e9, abs=2.6)
+    assert figures["loop_delay_ns"] == pytest.approx(30.0, abs=2.6)
+
+
+def test_loop_delay_fails_on_a_swapped_comparator_input(tmp_path, grid):
+    load = 0.7 * np.sin(2 * math.pi * 10e3 * grid)
+    v2p, v2n, v3p, v3n = comparator_waves(grid)
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load) + [v2n, v2p, v3n, v3p])
+    with pytest.raises(MeasureError, match="comparator crossing"):
+        post.loop(tmp_path, VDD)
+
+
+def test_loop_fails_without_the_comparator_columns(tmp_path, grid):
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=0.7 * np.sin(grid)))
+    with pytest.raises(MeasureError, match="columns"):
+        post.loop(tmp_path, VDD)
+
+
 def test_loop_sees_a_dropped_pulse(tmp_path, grid):
     load = 0.7 * np.sin(2 * math.pi * 10e3 * grid)
-    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load, drop=60))
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load, drop=60) + comparator_waves(grid))
     assert post.loop(tmp_path, VDD)["skipped_pulses"] == 1
 
 
 def test_loop_fails_without_calibration(tmp_path, grid):
-    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=0.7 * np.sin(grid), done_at=1.0))
+    waves = loop_waves(grid, load=0.7 * np.sin(grid), done_at=1.0) + comparator_waves(grid)
+    write(tmp_path / "loop.txt", grid, waves)
     with pytest.raises(MeasureError, match="calibration"):
         post.loop(tmp_path, VDD)
 
@@ -207,7 +246,7 @@ def stages(time, error, tau1, tau2, tau3, k2, drift=2e3, v3_start=0.02):
     return v1, v2, v3
 
 
-def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_ohm=1e3, lag=0.0, limit=0):
+def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_ohm=1e3, lag=0.0, limit=0, unit_lag=0.0):
     drive = np.zeros_like(time)
     ramp = np.zeros_like(time)
     for k in range(5):
@@ -219,9 +258,10 @@ def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_oh
         ramp[hold] = 2 * 0.6 * PERIOD / tau_middle
 
     error = delta * np.clip((time - STEP) / 10e-9, 0, 1) - 2 * delta * np.clip((time - STEP - 4e-6) / 10e-9, 0, 1)
-    v1, v2, v3 = stages(time, error, *main)
+    seen = np.interp(time - unit_lag, time, error)
+    v1, v2, v3 = stages(time, seen, *main)
     v1 = np.where(time < 19.7e-6, ramp, v1)
-    f1, f2, f3 = stages(time, error, *fixed)
+    f1, f2, f3 = stages(time, seen, *fixed)
 
     half = np.full_like(time, PVDD / 2)
     mid = half + error
@@ -238,7 +278,7 @@ def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_oh
     return [half, half, mid, half, vref, done, drive,
             v1 / 2, -v1 / 2, v2 / 2, -v2 / 2, v3 / 2, -v3 / 2, level, level, *bits,
             fcp1, fcn1, fmid, fmp, fspa, f1 / 2, -f1 / 2, f2 / 2, -f2 / 2, f3 / 2, -f3 / 2,
-            np.where(time > 19.7e-6, VDD * limit, 0.0)]
+            np.where(time > 19.7e-6, VDD * limit, 0.0), (PVDD / 2 + seen - 0.8) / R_UNIT]
 
 
 @pytest.fixture
@@ -268,6 +308,25 @@ def test_cal_time_constants(tmp_path, cal_grid):
     assert figures["tswitch_kohm"] == pytest.approx(1.0, rel=1e-2)
     assert figures["tswitch_pct"] == pytest.approx(100 * 1e3 / R_UNIT, rel=1e-2)
     assert figures["cal_switch_pct"] == pytest.approx(100 * 1e3 / R_UNIT, rel=1e-2)
+
+
+@pytest.mark.parametrize("unit_lag", [15e-9, 30e-9])
+def test_cal_takes_the_lag_of_the_summing_unit(tmp_path, cal_grid, unit_lag):
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, unit_lag=unit_lag))
+    figures = post.cal(tmp_path, VDD)
+    assert figures["unit_lag_ns"] == pytest.approx(unit_lag * 1e9, abs=0.5)
+    assert figures["tau1_us"] == pytest.approx(3.25, rel=2e-3)
+    assert figures["tau3_us"] == pytest.approx(3.20, rel=2e-3)
+    assert figures["k2"] == pytest.approx(0.95, rel=2e-3)
+    assert figures["fixed_tau3_us"] == pytest.approx(3.60, rel=2e-3)
+
+
+def test_cal_rejects_a_dead_probe(tmp_path, cal_grid):
+    waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
+    waves[-1] = np.full_like(cal_grid, 2e-6)
+    write(tmp_path / "cal.txt", cal_grid, waves)
+    with pytest.raises(MeasureError, match="no step"):
+        post.cal(tmp_path, VDD)
 
 
 def test_cal_reads_the_ramp_after_the_lag_of_ota1(tmp_path, cal_grid):
@@ -327,3 +386,52 @@ def test_cal_fails_on_a_run_that_stopped_early(tmp_path, cal_grid):
 def test_cal_fails_on_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         post.cal(tmp_path, VDD)
+
+
+# SUMMING RESISTOR SEGMENTS
+
+def segment_waves(time, delays):
+    """A 3 V step with a 2 ns edge at 10 ns, and unit currents whose half-current time lags its midpoint by each delay."""
+    step = 3.0 * np.clip((time - 10e-9) / 2e-9, 0, 1)
+    currents = [8.5e-6 * (1 - np.exp(-np.clip(time - 11e-9 - lag + 5e-9 * math.log(2), 0, None) / 5e-9))
+                for lag in delays]
+    return [step] + currents
+
+
+@pytest.fixture
+def segment_grid():
+    return np.arange(0, 400e-9, 0.05e-9)
+
+
+@pytest.mark.parametrize("delays, needed", [
+    ((0.1e-9, 26.6e-9, 24.9e-9, 26.7e-9, 27.3e-9), 8),
+    ((0.1e-9, 26.6e-9, 27.0e-9, 24.9e-9, 27.3e-9), 4),
+])
+def test_segments_delays_and_count(tmp_path, segment_grid, delays, needed):
+    write(tmp_path / "segments.txt", segment_grid, segment_waves(segment_grid, delays))
+    figures = post.segments(tmp_path, VDD)
+    for name, lag in zip(["one", "drawn", "4", "8", "16"], delays):
+        assert figures[f"delay_{name}_ns"] == pytest.approx(lag * 1e9, abs=0.01)
+    assert figures["drawn_gap_pct"] == pytest.approx(100 * (delays[1] / delays[4] - 1), abs=0.05)
+    assert figures["segments_needed"] == needed
+
+
+def test_segments_fail_on_a_run_that_stopped_early(tmp_path, segment_grid):
+    keep = segment_grid < 200e-9
+    waves = segment_waves(segment_grid, (0.1e-9, 26.6e-9, 24.9e-9, 26.7e-9, 27.3e-9))
+    write(tmp_path / "segments.txt", segment_grid[keep], [w[keep] for w in waves])
+    with pytest.raises(MeasureError, match="outside"):
+        post.segments(tmp_path, VDD)
+
+
+def test_segments_fail_on_a_dead_unit(tmp_path, segment_grid):
+    waves = segment_waves(segment_grid, (0.1e-9, 26.6e-9, 24.9e-9, 26.7e-9, 27.3e-9))
+    waves[3] = np.zeros_like(segment_grid)
+    write(tmp_path / "segments.txt", segment_grid, waves)
+    with pytest.raises(MeasureError, match="no step"):
+        post.segments(tmp_path, VDD)
+
+
+def test_segments_fail_on_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        post.segments(tmp_path, VDD)
