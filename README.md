@@ -23,7 +23,7 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 | ota_lp | inp inn outp outn vcm ib vdd vss | single-stage folded-cascode fully differential OTA of the summing low-pass, CMFB on two degenerated sense pairs that draw no current from the outputs |
 | cmp_ct | ap an bp bn rst q qb ib vdd vss | continuous-time comparator summing v2 and v3 on two matched pairs, with an output latch held at q low while rst is high |
 | cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a two-stage preamplifier with output offset storage and a StrongARM latch, swapping about 120 ns after its clock rises |
-| sum_net | x xb mid out pvdd sp sn cal drive runb vref vdd vss | rppd summing network with T-switches, Rcm and its vdd/vss foot, and the Rcal branches |
+| sum_net | x xb mid out pvdd sp sn cal drive runb vref vdd vss | rppd summing network with T-switches, Rcm and its vdd/vss foot, and the Rcal branches; every unit R is eight series segments (`sum_resistor`), so the schematic carries the delay of the strip (`doc/notes/sum_net-resistor-segments.md`) |
 | lvl_shift | in out outb vdd pvdd vss | cross-coupled hv level shifter that defaults to out low while vdd is absent |
 | gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en; each request excludes the other and waits for the other gate to be seen off (`doc/notes/gate_drv-overlap.md`) |
 | hbridge | gp gn out pvdd vss | sg13_hv PMOS and NMOS power devices |
@@ -51,7 +51,7 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from `.ci/run` of commit d699937 on a clean clone (`signoff run`, 69 minutes on 8 cores, SIGNOFF OPEN), unless a row names another run. The commits after it change only the pending list and the documents. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped or reached its time-out before the figure was measured. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit d699937 on a clean clone (`signoff run`, 69 minutes on 8 cores, SIGNOFF OPEN), unless a row names another run. The commits after it change only the pending list and the documents, up to b798ad6, which draws the summing resistors as segments and moves the tau row at tt to -1.41 % (code 14) in its own cal run (`doc/notes/sum_net-resistor-segments.md`). The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped or reached its time-out before the figure was measured. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -72,6 +72,7 @@ The figures below come from `.ci/run` of commit d699937 on a clean clone (`signo
 | nopower_lv, nopower_load | lv node peak and load current, pvdd up and vdd absent | 1.65 V, 1 mA | 10 mV, 10 µA | 8 mV, 8.6 µA | 13 mV, 12 µA |
 | vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.52 V, 5.5 µA | 1.53 V, 1.6 µA | 1.62 V (gate to bulk of the latch PMOS of cal_cmp), 7.1 µA |
 | replica_skew | rising less falling delay from pwm_in to x | ±0.5 ns | -0.20 ns | -0.23 ns | -0.19 ns |
+| segments_drawn | delay of the drawn summing unit against 16 segments, `signoff sim` of the segments bench on commit b798ad6 | ±5 % | -1.92 % | -1.91 % | -1.93 % |
 | stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | 1.62 V (gate to bulk of the latch PMOS of cal_cmp) |
 | stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | 4.27 V (XMNE of gate_drv), 4.44 V, 4.50 V |
 | power_stops, decide_stops | soak runs that stop, seed 1 | 0 | 1, 0 | 1, 0 | 0, 1 |
