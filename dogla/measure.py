@@ -335,7 +335,7 @@ def half_time(time, values, start, settle):
         raise MeasureError(f"step from {start:g} to {settle:g} s outside the run, {time[0]:g} to {time[-1]:g} s")
     base = np.interp(start, time, values)
     final = np.interp(settle, time, values)
-    if final == base or abs(final - base) < 1e-9 * max(abs(final), abs(base)):
+    if abs(final - base) <= 1e-9 * max(abs(final), abs(base)):
         raise MeasureError(f"no step between {start:g} and {settle:g} s")
     keep = (time >= start) & (time <= settle)
     t = np.concatenate([[start], time[keep], [settle]])

@@ -14,7 +14,7 @@ The segments bench drives five units from x of a level shifter and in_replica, e
 | 16 segments | 25.08 | 27.47 | 22.76 |
 | drawn against 16 (`drawn_gap_pct`) | -1.92 % | -1.91 % | -1.93 % |
 
-Four segments fall 8.4 % short of sixteen at ss_cold, and eight come within 1.9 % at every corner, so eight is the fewest within 5 %. The own row segments_drawn holds the drawn unit within ±5 % of sixteen segments.
+The ss_cold corner takes the kit's res_wcs section (286 Ω per square against 260 at tt), so its units have the longest RC. Four segments fall 8.4 % short of sixteen at ss_cold, and eight come within 1.9 % at every corner, so eight is the fewest within 5 %. The own row segments_drawn holds the drawn unit within ±5 % of sixteen segments.
 
 ## What we changed
 
