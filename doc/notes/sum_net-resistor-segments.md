@@ -36,7 +36,7 @@ The cal bench therefore steps one more `sum_resistor` from mid into a source at 
 | ss_cold, segmented (commit b798ad6) | 4 | 3.1696 | 3.1571 | 0.969 | -2.11 % | 32.0 |
 | ff_hot, segmented (commit b798ad6) | 28 | 3.1706 | 3.1813 | 0.971 | +0.41 % | 26.7 |
 
-At the fixed code, τ3 reads 3.2156 µs against 3.2168 µs before, so the lag accounts for the change. ss_cold and ff_hot end at the codes of the README run of d699937 (4 and 28, with -2.04 % and -0.61 % there). The search at tt now ends at code 14 instead of 15. τ at the middle code moved by only 0.07 % (+3.86 % against +3.80 %), so the cause of that step is not established. The summing nodes now carry about an eighth of the strip capacitance that they carried before, which changes the lag of OTA1 behind the ramp that the search reads.
+At the fixed code, τ3 reads 3.2156 µs against 3.2168 µs before, so the lag accounts for the change. ss_cold and ff_hot end at the codes of the README run of d699937 (4 and 28, with -2.04 % and -0.61 % there). The search at tt now ends at code 14 instead of 15. τ at the middle code moved by only 0.07 % (+3.86 % against +3.80 %), so the cause of that step is not established. One candidate is the capacitance on the summing nodes, now about an eighth of the strip capacitance that they carried before, because it sets part of the lag of OTA1 behind the ramp that the search reads. We have not checked it.
 
 ## Loop delay
 
@@ -56,4 +56,4 @@ The comparator and driver together take about 13 ns, so the 25 ns of one summing
 
 ## Other benches
 
-The noise bench at tt gives 70.598 µV against 70.569 µV before, and nopower gives the same peaks as before (10.3, 8.0 and 13.4 mV on the lv nodes). core_ac holds int1_core alone and does not carry sum_net. The offset, ripple, stress, vddfirst and full loop runs were not made with the segmented network.
+The noise bench at tt gives 70.598 µV on commit b798ad6 against 70.569 µV on e34cd46, and nopower on b798ad6 gives the same peaks as before (10.3, 8.0 and 13.4 mV on the lv nodes). core_ac holds int1_core alone and does not carry sum_net. The offset, ripple, stress, vddfirst and full loop runs were not made with the segmented network.
