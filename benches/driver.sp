@@ -147,6 +147,12 @@ let t1 = start + 5*period
 meas tran ipv avg i(vpvdd) from=$&t0 to=$&t1
 meas tran ivd avg i(vvdd) from=$&t0 to=$&t1
 
+* PVDD PATH CURRENT
+* PVDD current less the coil current that the high side passes to the load while
+* out lies above mid-rail, leaving gate charge, shoot-through and clamp leakage
+let carried = i(vsense) * (v(out) gt ph)
+meas tran load avg carried from=$&t0 to=$&t1
+
 * REPORT
 let x = tr*1e9
 echo "tpd_rise_ns = $&x"
@@ -166,6 +172,8 @@ if abs(df_max - 5.5e-9) > abs(df_min - 5.5e-9)
 end
 let x = x*1e9
 echo "dead_fall_ns = $&x"
+let x = (-ipv - load) * 1e6
+echo "ipvdd_path_ua = $&x"
 if ip > 10e-3
   let x = (vp - vop)/ip
   echo "ron_p_ohm = $&x"

@@ -135,8 +135,9 @@ def loop_delays(time, compare, out, pvdd, start, stop, limit):
     """Delays from the comparator input crossing zero to each rising and each falling out edge inside the window.
 
     The out edges pass through pvdd/3 and 2 pvdd/3 and are timed at half of pvdd, so ringing in the
-    dead time counts once. An out edge must follow a zero crossing of its own sense within limit,
-    with no crossing of the other sense in between.
+    dead time counts once. An out edge is paired with the last zero crossing of its own sense within
+    limit before it, with no crossing of the other sense in between. Edges that can't be paired are
+    returned as a count, and fewer than half of the edges paired in either sense is an error.
     """
     time = np.asarray(time, dtype=float)
     compare = np.asarray(compare, dtype=float)
@@ -148,6 +149,7 @@ def loop_delays(time, compare, out, pvdd, start, stop, limit):
     window(time, out, start, stop)
 
     result = {}
+    unpaired = 0
     for rising in (True, False):
         sense = "rising" if rising else "falling"
         level = out if rising else pvdd - out
@@ -161,12 +163,16 @@ def loop_delays(time, compare, out, pvdd, start, stop, limit):
         for edge in edges:
             before = own[own <= edge]
             if before.size == 0 or edge - before[-1] > limit:
-                raise MeasureError(f"{sense} out edge at {edge:g} s has no {sense} comparator crossing within {limit:g} s")
+                continue
             if np.any((other > before[-1]) & (other <= edge)):
-                raise MeasureError(f"{sense} out edge at {edge:g} s follows a comparator crossing of the other sense")
+                continue
             lags.append(edge - before[-1])
+        if 2 * len(lags) < edges.size:
+            raise MeasureError(f"only {len(lags)} of {edges.size} {sense} out edges follow a {sense} comparator "
+                               f"crossing within {limit:g} s with none of the other sense in between")
+        unpaired += edges.size - len(lags)
         result[rising] = np.array(lags)
-    return result[True], result[False]
+    return result[True], result[False], unpaired
 
 
 def on_intervals(time, values, level):

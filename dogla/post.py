@@ -40,7 +40,7 @@ def loop(folder, vdd):
 
     # cmp_ct decides on the sum of both differential inputs, because its two pairs have equal gm
     compare = v["v2p"] - v["v2n"] + v["v3p"] - v["v3n"]
-    rising, falling = measure.loop_delays(time, compare, v["out"], pvdd, start, stop, CARRIER / 4)
+    rising, falling, unpaired = measure.loop_delays(time, compare, v["out"], pvdd, start, stop, CARRIER / 4)
     delay_rise, delay_fall = np.median(rising), np.median(falling)
 
     return dict(
@@ -54,6 +54,7 @@ def loop(folder, vdd):
         loop_delay_ns=(delay_rise + delay_fall) / 2 * 1e9,
         loop_delay_rise_ns=delay_rise * 1e9,
         loop_delay_fall_ns=delay_fall * 1e9,
+        loop_delay_unpaired=unpaired,
     )
 
 

@@ -182,7 +182,8 @@ def loop_case(rise_lag, fall_lag, count=20, pvdd=3.3):
 @pytest.mark.parametrize("rise_lag, fall_lag", [(60e-9, 40e-9), (40e-9, 60e-9)])
 def test_loop_delays_both_senses(rise_lag, fall_lag):
     time, compare, out = loop_case(rise_lag, fall_lag)
-    rising, falling = measure.loop_delays(time, compare, out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+    rising, falling, unpaired = measure.loop_delays(time, compare, out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+    assert unpaired == 0
     # out reaches half of pvdd half-way up its 1 ns edge
     assert rising == pytest.approx(np.full(10, rise_lag + 0.5e-9), abs=1e-12)
     assert falling == pytest.approx(np.full(10, fall_lag + 0.5e-9), abs=1e-12)
@@ -190,9 +191,9 @@ def test_loop_delays_both_senses(rise_lag, fall_lag):
 
 def test_loop_delays_reject_an_inverted_out():
     time, compare, out = loop_case(50e-9, 50e-9)
-    with pytest.raises(MeasureError, match="other sense|no rising"):
+    with pytest.raises(MeasureError, match="of the other sense|no rising"):
         measure.loop_delays(time, compare, 3.3 - out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
-    with pytest.raises(MeasureError, match="other sense|no rising"):
+    with pytest.raises(MeasureError, match="of the other sense|no rising"):
         measure.loop_delays(time, -compare, out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
 
 
@@ -200,6 +201,16 @@ def test_loop_delays_reject_an_edge_beyond_the_limit():
     time, compare, out = loop_case(200e-9, 50e-9)
     with pytest.raises(MeasureError, match="within"):
         measure.loop_delays(time, compare, out, 3.3, 2 * PERIOD, 12 * PERIOD, 100e-9)
+
+
+def test_loop_delays_count_a_chattering_crossing():
+    time, compare, out = loop_case(50e-9, 50e-9)
+    rise = pwm.edges(0.8, 10e3, 20 * PERIOD)[0][4]
+    # the input falls back through zero just before one out rise and only returns after it
+    compare[(time > rise + 45e-9) & (time < rise + 60e-9)] = -0.01
+    rising, falling, unpaired = measure.loop_delays(time, compare, out, 3.3, 2 * PERIOD, 12 * PERIOD, PERIOD / 4)
+    assert unpaired == 1
+    assert rising.size == 9 and falling.size == 10
 
 
 def test_loop_delays_need_out_edges():
