@@ -40,7 +40,7 @@ At the fixed code, τ3 reads 3.2156 µs against 3.2168 µs before, so the lag ac
 
 ## Loop delay
 
-The loop bench saves v2 and v3 and prints `loop_delay_ns`, the time from the summed differential input of cmp_ct crossing zero to `out` crossing half of pvdd. It is the mean of the median over the rising edges and the median over the falling edges in the window (`measure.loop_delays`). Every out edge must follow a crossing of its own sense within a quarter of the carrier period, with no crossing of the other sense in between. It leaves out the resistor delay above, which the budget counts on its own.
+The loop bench saves v2 and v3 and prints `loop_delay_ns`, the time from the summed differential input of cmp_ct crossing zero to `out` crossing half of pvdd. It is the mean of the median over the rising edges and the median over the falling edges in the window (`measure.loop_delays`). An out edge is paired with the last crossing of its own sense within a quarter of the carrier period, with no crossing of the other sense in between. Edges that can't be paired are left out of the medians and counted in `loop_delay_unpaired`, and the post fails if fewer than half of the edges of either sense pair up. It leaves out the resistor delay above, which the budget counts on its own.
 
 The full loop bench runs 50 to 100 minutes per corner and was not run. A scratch copy of commit b798ad6 with the loop deck stopped at 45 µs and the window set to 29 to 44.5 µs (10 input periods after cal_done at 19.7 µs) gave at tt:
 
