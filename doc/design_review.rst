@@ -195,7 +195,7 @@ This review read the netlists, benches, logic and notes of the corner work again
      - Each loop resistor is one rppd of 2 µm by 2461 µm with about 0.57 pF to substrate, which the kit model puts half at each terminal, so the schematic has no distributed delay. In the run of one unit after a 3 V step (res_wcs, -20 °C), twenty segments reached half their current after 27.6 ns and one device after 0.01 ns. That delay adds to the comparator and driver delays inside the loop.
      - serious
      - Every long resistor of the x, xb and out paths is drawn as series segments, as a serpentine is laid out, and its schematic has the same segments. The delay budget counts the resistors on their own.
-     - Open. sum_net still draws each unit as one device. The short bench that sets the delay of one unit as drawn against sixteen segments, and the model that takes the delay from it, are not built.
+     - Built. Every 318 kΩ unit of sum_net is eight series rppd segments (``sum_resistor``), and the segments bench holds the drawn unit within ±5 % of sixteen segments (segments_drawn: 24.6 ns at tt, 26.9 ns at ss_cold, -1.9 % against sixteen). The cal post delays the error by the lag of one unit before its fits, and the loop bench prints the loop delay from the comparator input to ``out`` (``doc/notes/sum_net-resistor-segments.md``). Open: the model that takes the delay from the bench is not built, and R2 of integ2 and R3f of lpf are still one device each.
    * - 20
      - The CI budget cannot be met at the present cost. The running loop of the specification's rows alone (3 × 130 µs, one ripple window and 8 offset windows) costs about 178 CPU-minutes at 18 CPU-seconds per µs, before the searches and the cal bench.
      - serious
@@ -210,7 +210,7 @@ This review read the netlists, benches, logic and notes of the corner work again
      - gate_drv turns a bridge device on once the other gate is seen low through its 3 ns RC sense, and that sense delays the turn-on of the other gate as much as its turn-off. At the enable edge in the rerun of offset sample 7 at ss_cold, en_hv rises at 26.2459 µs while ``drv`` is still low, so the NMOS turns on. ``drv`` rises 0.5 ns later and the PMOS request is granted at once. At 26.24787 µs gp is at 1.94 V and gn at 1.96 V on a 3.0 V rail, so both bridge devices conduct for about 0.5 ns, and the run stops 48 ns later at the next event. Any pulse of one device shorter than the sense delay does the same.
      - serious
      - A device turns on only when the other gate is low and has been low for the delay, so the delay acts on turn-off only. ``en`` starts the driver with both devices off and takes the first request from a settled input.
-     - Built. Each request of gate_drv takes the other request as a fourth input, so the two are never active together, and the RC node of each sense is cleared while the other side is requested, so the delay acts on turn-off only (``doc/notes/gate_drv-overlap.md``). The power bench drives the stage with seeded pulses and gaps of 2 to 12 ns and prints the gate gap (power_gate_gap, decide_gate_gap): 2.73 ns at ff_hot under seed 1, where the landed driver gave -0.80 ns. Open: the runs at tt and ss_cold stop before their pattern ends (power_stops), and no bench switches the input at the enable edge, which the power and decide benches reach with the input low.
+     - Built. Each request of gate_drv takes the other request as a fourth input, so the two are never active together, and the RC node of each sense is cleared while the other side is requested, so the delay acts on turn-off only (``doc/notes/gate_drv-overlap.md``). The power bench drives the stage with seeded pulses and gaps of 2 to 12 ns and prints the gate gap (power_gate_gap, decide_gate_gap): 2.73 ns at ff_hot under seed 1, where the landed driver gave -0.80 ns. With the slow turn-on of the last stages (``doc/notes/gate_drv-soft-turn-on.md``) seed 1 ends at every corner, with gaps of 1.13 to 3.99 ns. Open: no bench switches the input at the enable edge, which the power and decide benches reach with the input low.
 
 The review also raised lesser points for the design to check:
 
