@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/dogla.toml
 CORNER ?= tt
 
-.PHONY: build typ test unit signoff sim clean crossings soak
+.PHONY: build typ test unit signoff sim clean crossings crossing_benches crossing_loop seeds soak
 
 build: build/rtl/cal_sar.vvp build/stimuli/pwm_m08.inc build/layout/int1_core.gds build/int1_core/int1_core.spice
 
@@ -55,8 +55,26 @@ doc/int1_core.png: build/layout/int1_core.gds layout/int1_core_png.py
 CROSSING_BENCHES = ota1_ac ota2_ac ota3_ac bias trim cmp calcmp driver replica cal
 CROSSING_CORNERS = ss_cold_hivdd,ff_hot_lowvdd,ss_cold_fastpassives,ff_hot_slowpassives
 
-crossings: build
-	$(SIGNOFF) sim crossings/dogla.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 2
+# The whole loop runs at the two supply crossings only, each on a core of its own for 50 to 100 minutes.
+CROSSING_LOOP_CORNERS = ss_cold_hivdd,ff_hot_lowvdd
+
+crossings: crossing_benches crossing_loop
+
+crossing_benches: build
+	$(SIGNOFF) sim crossings/dogla.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j 2
+
+crossing_loop: build
+	$(SIGNOFF) sim crossings/dogla.toml loop --corner $(CROSSING_LOOP_CORNERS) --samples 0 --out build/crossings/loop -j 2
+
+# SEEDS
+# Eight more mismatch samples of the offset bench at ss_cold, outside CI. CI draws seeds 1 to 8,
+# and --seed 2 draws seeds 20001 to 20008. CI_RUNS holds the samples of the last make test.
+CI_RUNS ?= build/signoff/dogla
+SEEDS_CORES ?= 3
+
+seeds: build
+	$(SIGNOFF) sim $(CONFIG) offset --corner ss_cold --samples 8 --seed 2 --out build/seeds -j $(SEEDS_CORES)
+	$(PYTHON) -m dogla.seeds $(CI_RUNS) build/seeds
 
 # SOAK
 # Five seeds of the power and decide benches at every corner, outside CI; CI runs seed 1.
