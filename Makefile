@@ -57,14 +57,15 @@ CROSSING_CORNERS = ss_cold_hivdd,ff_hot_lowvdd,ss_cold_fastpassives,ff_hot_slowp
 
 # The whole loop runs at the two supply crossings only, each on a core of its own for 50 to 100 minutes.
 CROSSING_LOOP_CORNERS = ss_cold_hivdd,ff_hot_lowvdd
+CROSSING_CORES ?= 2
 
 crossings: crossing_benches crossing_loop
 
 crossing_benches: build
-	$(SIGNOFF) sim crossings/dogla.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j 2
+	$(SIGNOFF) sim crossings/dogla.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j $(CROSSING_CORES)
 
 crossing_loop: build
-	$(SIGNOFF) sim crossings/dogla.toml loop --corner $(CROSSING_LOOP_CORNERS) --samples 0 --out build/crossings/loop -j 2
+	$(SIGNOFF) sim crossings/dogla.toml loop --corner $(CROSSING_LOOP_CORNERS) --samples 0 --out build/crossings/loop -j $(CROSSING_CORES)
 
 # SEEDS
 # Eight more mismatch samples of the offset bench at ss_cold, outside CI. CI draws seeds 1 to 8,

@@ -3,12 +3,17 @@ import re
 import sys
 from dataclasses import dataclass
 
-from dogla import post
+from dogla import measure, post
 from dogla.measure import MeasureError
 from dogla.runtimes import run_seconds
 
 # The specification's limit is 15 mV. The goal leaves 3 mV of design margin below it.
 GOAL_MV = 12.0
+
+# OTA1's noise gain from its input to out - mid. The loop holds the summing nodes of network A
+# at OTA1's input offset, so out - mid follows x - pvdd/2 less this gain times spa - sna, and
+# what is left over comes mostly from the resistor mismatch of the network.
+NOISE_GAIN = 5.8
 
 VDD = re.compile(r"^\.param vdd=([0-9.eE+-]+)\s*$", re.M)
 STOP = re.compile(r"timestep too small(.*)$", re.I | re.M)
@@ -23,6 +28,7 @@ class Sample:
     offset_mv: float | None
     stop: str | None
     seconds: float | None
+    parts: dict | None = None
 
 
 def stop_text(log_text):
@@ -49,6 +55,21 @@ def deck_vdd(run_folder):
     return float(found[-1])
 
 
+def parts(run_folder, vdd):
+    """Split out - mid over the offset window into the replica, OTA1 and the rest, in mV."""
+    time, v = measure.load_wrdata(run_folder / "offset.txt", post.OFFSET_NAMES)
+    post.calibrated(time, v, vdd, post.SETTLED)
+    start, stop = post.SETTLED, post.SETTLED + 10 * post.CARRIER
+
+    def mean_mv(values):
+        return measure.mean(time, values, start, stop) * 1e3
+
+    out = mean_mv(v["out"] - v["mid"])
+    replica = mean_mv(v["x"] - v["pvdd"] / 2)
+    ota1 = -NOISE_GAIN * mean_mv(v["spa"] - v["sna"])
+    return dict(out=out, replica=replica, ota1=ota1, rest=out - replica - ota1)
+
+
 def read_sample(folder, run_folder):
     """The bench's own offset figure from the sample's waves, or where the run stopped."""
     log = run_folder / "run.log"
@@ -64,9 +85,11 @@ def read_sample(folder, run_folder):
     if stop is None and seconds is None:
         stop = "no rusage line, so the run did not end"
     if stop is None:
-        offset = float(post.offset(run_folder, deck_vdd(run_folder))["offset_mv"])
+        vdd = deck_vdd(run_folder)
+        offset = float(post.offset(run_folder, vdd)["offset_mv"])
         if offset != offset:
             raise MeasureError(f"{run_folder}: offset_mv has no value")
+        return Sample(str(folder), run_folder.name, offset, stop, seconds, parts(run_folder, vdd))
     return Sample(str(folder), run_folder.name, offset, stop, seconds)
 
 
@@ -88,11 +111,13 @@ def worst(samples):
 
 def summary(samples, goal=GOAL_MV):
     """The lines to print, and whether every sample ran and met the goal."""
-    lines = ["| folder | sample | offset | run minutes |", "| --- | --- | --- | --- |"]
+    lines = ["| folder | sample | offset | out - mid, mV | replica, mV | OTA1, mV | rest, mV | run minutes |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for s in samples:
         figure = f"{s.offset_mv:+.2f} mV" if s.offset_mv is not None else s.stop
+        split = " | ".join(f"{s.parts[k]:+.2f}" for k in ("out", "replica", "ota1", "rest")) if s.parts else " | | | "
         minutes = f"{s.seconds / 60:.1f}" if s.seconds is not None else "-"
-        lines.append(f"| {s.folder} | {s.run} | {figure} | {minutes} |")
+        lines.append(f"| {s.folder} | {s.run} | {figure} | {split} | {minutes} |")
 
     top = worst(samples)
     measured = [s for s in samples if s.offset_mv is not None]

@@ -12,7 +12,7 @@ CASES = pathlib.Path(__file__).parent / "cases" / "seeds"
 GRID = np.arange(0, 43e-6, 5e-9)
 
 
-def make_sample(root, number, offset_mv=None, log="end.log"):
+def make_sample(root, number, offset_mv=None, log="end.log", out_mv=0.0, x_mv=0.0, sum_mv=0.0):
     """One sample folder as signoff leaves it, with waves whose load offset is offset_mv."""
     folder = root / "spec" / "offset" / f"ss_cold_sample_{number}"
     folder.mkdir(parents=True)
@@ -21,6 +21,9 @@ def make_sample(root, number, offset_mv=None, log="end.log"):
     if offset_mv is not None:
         time, waves = offset_case(GRID)
         waves[2] = waves[2] + (offset_mv + 7.0) * 1e-3  # offset_case gives -7 mV on recv
+        waves[1] = waves[1] + out_mv * 1e-3
+        waves[7] = waves[7] + sum_mv * 1e-3
+        waves[9] = waves[9] + x_mv * 1e-3
         write(folder / "offset.txt", time, waves)
     return folder
 
@@ -35,6 +38,22 @@ def test_offsets_of_two_folders(tmp_path):
     assert [s.run for s in samples] == ["ss_cold_sample_1", "ss_cold_sample_2", "ss_cold_sample_20001"]
     assert [s.offset_mv for s in samples] == pytest.approx([3.0, -13.0, 6.0], abs=0.1)
     assert samples[0].seconds == pytest.approx(892.869)
+
+
+def test_parts_of_out_minus_mid(tmp_path):
+    make_sample(tmp_path / "base", 1, 0.0)
+    make_sample(tmp_path / "moved", 1, 0.0, out_mv=4.0, x_mv=2.0, sum_mv=0.5)
+    base = seeds.collect(tmp_path / "base")[0].parts
+    moved = seeds.collect(tmp_path / "moved")[0].parts
+    assert moved["out"] - base["out"] == pytest.approx(4.0, abs=0.01)
+    assert moved["replica"] - base["replica"] == pytest.approx(2.0, abs=0.01)
+    assert moved["ota1"] - base["ota1"] == pytest.approx(-2.9, abs=0.01)
+    assert moved["rest"] - base["rest"] == pytest.approx(4.9, abs=0.02)
+
+
+def test_stopped_sample_has_no_parts(tmp_path):
+    make_sample(tmp_path, 1, log="stop.log")
+    assert seeds.collect(tmp_path)[0].parts is None
 
 
 def test_samples_sort_by_number(tmp_path):
@@ -135,7 +154,7 @@ def test_goal_met_inside():
     lines, met = seeds.summary([sample(-11.5), sample(3.0, "ss_cold_sample_2")])
     assert met
     assert lines[-1] == "goal met"
-    assert "| runs | ss_cold_sample_1 | -11.50 mV | 1.0 |" in lines
+    assert "| runs | ss_cold_sample_1 | -11.50 mV |  | | |  | 1.0 |" in lines
 
 
 def test_exit_codes(tmp_path, capsys):

@@ -115,7 +115,8 @@ The savings come from the two-period trials (the search ends at 19.7 µs instead
 | `make typ` | the whole loop at the typical corner, with the start-up search, printing its figures |
 | `make test` | the measurement unit tests, then `signoff run` on `signoff/dogla.toml` and `signoff/int1_core.toml` |
 | `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner while designing |
-| `make crossings` | the shortest bench of each block at the supply, temperature and passive crossings, outside CI |
+| `make crossings` | the shortest bench of each block at the supply, temperature and passive crossings, and the loop bench at the two supply crossings, outside CI |
+| `make seeds` | the offset bench at ss_cold on seeds 20001 to 20008, then every offset sample of that run and of the last `make test` against the ±12 mV design goal, outside CI |
 | `make soak` | the power and decide benches on seeds 1 to 5 at every corner, outside CI (`doc/notes/power-soak.md`) |
 
 The project needs ngspice 45 with the XSPICE code models and d_cosim, Icarus Verilog 13 built with libvvp, KLayout with the kit's PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off tool. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
