@@ -61,8 +61,9 @@ CROSSING_CORES ?= 2
 
 crossings: crossing_benches crossing_loop
 
+# A missed row of the short benches is recorded by hand, and must not keep the loop runs from starting.
 crossing_benches: build
-	$(SIGNOFF) sim crossings/dogla.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j $(CROSSING_CORES)
+	-$(SIGNOFF) sim crossings/dogla.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j $(CROSSING_CORES)
 
 crossing_loop: build
 	$(SIGNOFF) sim crossings/dogla.toml loop --corner $(CROSSING_LOOP_CORNERS) --samples 0 --out build/crossings/loop -j $(CROSSING_CORES)
@@ -73,8 +74,9 @@ crossing_loop: build
 CI_RUNS ?= build/signoff/dogla
 SEEDS_CORES ?= 3
 
+# signoff fails the run when a sample stops. The collection still lists every sample and fails on its own.
 seeds: build
-	$(SIGNOFF) sim $(CONFIG) offset --corner ss_cold --samples 8 --seed 2 --out build/seeds -j $(SEEDS_CORES)
+	-$(SIGNOFF) sim $(CONFIG) offset --corner ss_cold --samples 8 --seed 2 --out build/seeds -j $(SEEDS_CORES)
 	$(PYTHON) -m dogla.seeds $(CI_RUNS) build/seeds
 
 # SOAK

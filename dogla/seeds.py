@@ -11,8 +11,8 @@ from dogla.runtimes import run_seconds
 GOAL_MV = 12.0
 
 # OTA1's noise gain from its input to out - mid. The loop holds the summing nodes of network A
-# at OTA1's input offset, so out - mid follows x - pvdd/2 less this gain times spa - sna, and
-# what is left over comes mostly from the resistor mismatch of the network.
+# at OTA1's input offset, so out - mid follows x - pvdd/2 less this gain times spa - sna. The
+# resistor mismatch of the network shows in what is left over.
 NOISE_GAIN = 5.8
 
 VDD = re.compile(r"^\.param vdd=([0-9.eE+-]+)\s*$", re.M)

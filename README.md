@@ -78,7 +78,7 @@ The figures below come from `.ci/run` of commit d699937 on a clean clone (`signo
 | power_gate_gap, decide_gate_gap | shortest gap between the bridge gates | above 0 | -, 4.57 ns | -, 5.23 ns | 2.73 ns, - |
 | power_ipvdd_zero | PVDD current at zero input less the load's carrier current | 150 µA | - | - | 78 µA |
 
-The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners.
+The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners, the loop runs at the two supply crossings and the load offset over sixteen mismatch seeds at ss_cold.
 
 ### The drawn core
 

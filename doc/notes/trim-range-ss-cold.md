@@ -19,6 +19,8 @@ The RC product at a given code spans a factor of 1.50 from ss_cold to ff_hot, so
 
 The ss_cold nominal run and samples 3 and 7 of that run stopped on "timestep too small" during the search (20.42, 9.31 and 12.61 µs), as did the ss_cold_hivdd crossing (9.31 µs), so they gave no code. The top end at ff_hot keeps exactly the three codes to spare, and the crossing with ss devices and bcs passives, which ended at code 27 with 42 units, would move to about 29, two codes from the top. Its rerun stopped at 16.50 µs in the search (`build/work/trim40-cal-fastpassives`), so it gave no code.
 
+With 41 units and the lower threshold, the crossing runs of e34cd46 (`make crossing_benches`, `doc/crossings.md`) ended at code 5 at ss_cold_hivdd, 28 at ff_hot_lowvdd, 29 at ss_cold_fastpassives and 4 at ff_hot_slowpassives. ss_cold_fastpassives keeps two codes to the top, as predicted.
+
 The 5-bit bank holds the ss_cold to ff_hot span of 23 codes with three to spare at each end, but not the wider span of the passive crossings together with mismatch. A sixth bit or a smaller spread of the RC product would be needed for those.
 
 ## LSB at ss_cold
