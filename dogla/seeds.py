@@ -119,8 +119,11 @@ def summary(samples, goal=GOAL_MV):
         minutes = f"{s.seconds / 60:.1f}" if s.seconds is not None else "-"
         lines.append(f"| {s.folder} | {s.run} | {figure} | {split} | {minutes} |")
 
-    top = worst(samples)
     measured = [s for s in samples if s.offset_mv is not None]
+    if not measured:
+        lines += ["", "no sample has an offset figure"]
+        return lines, False
+    top = worst(samples)
     beyond = [s for s in measured if abs(s.offset_mv) > goal]
     lines.append("")
     lines.append(f"worst: {top.offset_mv:+.2f} mV ({top.folder} {top.run}), "

@@ -138,8 +138,13 @@ def test_worst_skips_stopped_samples():
 
 
 def test_worst_needs_a_figure():
+    samples = [sample(None, stop="stop at 16.03 us")]
     with pytest.raises(MeasureError, match="no sample"):
-        seeds.worst([sample(None, stop="stop at 16.03 us")])
+        seeds.worst(samples)
+    lines, met = seeds.summary(samples)
+    assert not met
+    assert lines[-1] == "no sample has an offset figure"
+    assert "| runs | ss_cold_sample_1 | stop at 16.03 us |  | | |  | 1.0 |" in lines
 
 
 @pytest.mark.parametrize("value", [12.5, -12.5])
