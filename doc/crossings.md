@@ -1,6 +1,6 @@
 # Supply, temperature and passive crossings
 
-The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only), on the netlist of commit e34cd46. The branch commits that ran it change only the Makefile, `crossings/dogla.toml`, `dogla/` and the documents. The ripple bench was not run at the crossings.
+The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The runs were made from the working tree of the branch `seeds` (commits bf264dc to e62caf2), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46. The ripple bench was not run at the crossings.
 
 | crossing | process | temp | VDD | PVDD | resistors and capacitors |
 | --- | --- | --- | --- | --- | --- |
@@ -45,7 +45,7 @@ Both runs stopped on "timestep too small" with the loop running, before the 130 
 | ss_cold_hivdd | 19.73 µs | 85.47 µs | node `xdut.xpower.gp` (bridge PMOS gate) | 3.00 V | 29.5 min |
 | ff_hot_lowvdd | 19.73 µs | 51.79 µs | `d.xdut.xpower.xesdhi1.diodevdd_4kv` (the pad diode from out to pvdd of the first ESD clamp) | 3.57 V | 15.0 min |
 
-The run times are ngspice's elapsed time from each deck's rusage. The stops have the same pattern as those of the loop at ss_cold and ff_hot in the sign-off run, at the bridge PMOS gate and in the ESD device from out to pvdd (`notes/power-soak.md`).
+The run times are ngspice's elapsed time from each deck's rusage. Stops at the bridge PMOS gate and in the ESD device from out to pvdd are among those already recorded for the running loop (`notes/hbridge-loop-stop-pmos-on.md`, `notes/power-soak.md`).
 
 We applied the bench's own edge count (`dogla.measure.hysteresis_rises` and `skipped_pulses`, as in `dogla.post.loop`) to the waves written up to each stop, from 29 µs on. This is a scratch reading and not a bench figure. It found no skipped pulse in the 42 periods up to the stop at ss_cold_hivdd and none in the 16 periods at ff_hot_lowvdd.
 
@@ -56,16 +56,35 @@ We applied the bench's own edge count (`dogla.measure.hysteresis_rises` and `ski
 The tool also splits out - mid over the same window into three parts:
 
 - replica: the mean of x - pvdd/2, from the replica's on-resistance and edge skew
-- OTA1: -5.8 times the mean of spa - sna, the input offset of OTA1 that the loop holds across summing network A, times OTA1's noise gain
+- OTA1: the mean of spa - sna, which the loop holds at OTA1's input offset, times -5.8, OTA1's noise gain
 - rest: what is left of out - mid, where the resistor mismatch of summing network A appears
 
 The load offset is out - mid times 32/34.41, for the coil's 2.41 Ω in series. cmp_ct, integ2 and the low-pass with summing network B all act after the input of the first integrator, whose mean the loop holds at OTA1's offset, so their offsets are taken up inside the loop and do not reach the load.
 
-The new samples ran with `make seeds SEEDS_CORES=2` (`-j 2`) and CI's samples with `signoff sim signoff/dogla.toml offset --corner ss_cold --samples 8 --out build/seeds_ci -j 3`, both on the netlist of e34cd46. The table comes from `python3 -m dogla.seeds build/seeds_ci build/seeds`.
+The new samples ran with `make seeds SEEDS_CORES=2` (`-j 2`) and CI's samples with `signoff sim signoff/dogla.toml offset --corner ss_cold --samples 8 --out build/seeds_ci -j 3`, both on the netlist of e34cd46. signoff failed the first of these runs on its two stops, and make then ended before the collection, which it now reaches. The table comes from `python3 -m dogla.seeds build/seeds_ci build/seeds`, run by hand. Seeds 2 to 8 repeat the figures of the clean-clone sign-off run in the README to the last digit, and seed 1 stops at the same 16.03 µs.
 
-SEEDS_TABLE
+| seed | load offset | out - mid | replica | OTA1 | rest | run minutes |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | stop at 16.03 µs, trouble with diodevdd_mod-instance d.xdut.xpower.xesdhi1.diodevdd_4kv | | | | | 2.1 |
+| 2 | +0.04 mV | +0.05 mV | -1.48 mV | +3.68 mV | -2.16 mV | 12.8 |
+| 3 | -3.55 mV | -3.79 mV | -1.41 mV | -3.36 mV | +0.98 mV | 13.2 |
+| 4 | -3.92 mV | -4.20 mV | -1.40 mV | -2.46 mV | -0.34 mV | 13.1 |
+| 5 | -5.55 mV | -5.93 mV | -1.35 mV | -2.97 mV | -1.61 mV | 12.7 |
+| 6 | +1.87 mV | +2.04 mV | -1.45 mV | +3.62 mV | -0.13 mV | 12.9 |
+| 7 | +2.83 mV | +3.06 mV | -1.48 mV | +3.52 mV | +1.02 mV | 12.9 |
+| 8 | -5.20 mV | -5.56 mV | -1.57 mV | -4.56 mV | +0.57 mV | 12.5 |
+| 20001 | -5.13 mV | -5.47 mV | -1.38 mV | -3.75 mV | -0.34 mV | 13.9 |
+| 20002 | -6.01 mV | -6.42 mV | -1.47 mV | -5.20 mV | +0.25 mV | 13.0 |
+| 20003 | +8.19 mV | +8.79 mV | -1.47 mV | +5.54 mV | +4.73 mV | 13.3 |
+| 20004 | -5.90 mV | -6.32 mV | -1.46 mV | -4.41 mV | -0.45 mV | 12.7 |
+| 20005 | stop at 10.82 µs, trouble with diodevss_mod-instance d.xdut.xpower.xesdlo1.diodevss_4kv | | | | | 1.2 |
+| 20006 | stop at 23.19 µs, trouble with node "out" | | | | | 4.1 |
+| 20007 | -6.04 mV | -6.46 mV | -1.38 mV | -1.73 mV | -3.35 mV | 10.7 |
+| 20008 | -1.56 mV | -1.64 mV | -1.51 mV | -0.15 mV | +0.03 mV | 10.9 |
 
-No sample lies beyond 12 mV, so no cause search was needed. The largest offset, +8.19 mV in seed 20003, has two parts of the same sign: OTA1's input offset (+5.5 mV at out) and the network's resistor mismatch (+4.7 mV). The replica gives close to -1.4 mV in every sample.
+The worst of the 13 samples that ended is +8.19 mV (seed 20003), inside the goal of ±12 mV. Three samples stopped on "timestep too small", so the goal is not judged over all 16, and `dogla.seeds` exits non-zero for that reason. Seed 1 and seed 20005 stopped in the search, in the ESD devices at out while out rested at 1.50 V with both bridge devices off, and seed 20006 stopped 3.5 µs after the hand-over to the loop, with the trouble reported at out.
+
+No sample lies beyond 12 mV, so no cause search was needed. The largest offset, +8.19 mV in seed 20003, has two parts of the same sign: OTA1's input offset (+5.5 mV at out) and the network's resistor mismatch (+4.7 mV). The replica gives -1.4 to -1.5 mV in every sample.
 
 ## Run times
 
@@ -74,6 +93,6 @@ No sample lies beyond 12 mV, so no cause search was needed. The largest offset, 
 | block benches at the four crossings | 40, 0 | 26.5 | 5.1 (cal) |
 | loop at the two supply crossings | 2, 2 | 44.5 | 29.5 (ss_cold_hivdd, stopped) |
 | offset, seeds 20001 to 20008 | 8, 2 | 79.8 | 13.9 |
-| offset, seeds 1 to 8 | CI_RUNS_LINE |
+| offset, seeds 1 to 8 | 8, 1 | 92.3 | 13.2 |
 
 The runs shared the machine's 8 cores with other work, at most three of them at a time, so the elapsed times can be somewhat above the CPU time.
