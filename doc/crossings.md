@@ -1,6 +1,6 @@
 # Supply, temperature and passive crossings
 
-The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The runs were made from the working tree of the branch `seeds` (commits bf264dc to e62caf2), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46. The ripple bench was not run at the crossings.
+The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The runs were made from the working tree of the branch `seeds` (commit bf264dc and later), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46. The ripple bench was not run at the crossings.
 
 | crossing | process | temp | VDD | PVDD | resistors and capacitors |
 | --- | --- | --- | --- | --- | --- |
@@ -84,7 +84,7 @@ The new samples ran with `make seeds SEEDS_CORES=2` (`-j 2`) and CI's samples wi
 
 The worst of the 13 samples that ended is +8.19 mV (seed 20003), inside the goal of ±12 mV. Three samples stopped on "timestep too small", so the goal is not judged over all 16, and `dogla.seeds` exits non-zero for that reason. Seed 1 and seed 20005 stopped in the search, in the ESD devices at out while out rested at 1.50 V with both bridge devices off, and seed 20006 stopped 3.5 µs after the hand-over to the loop, with the trouble reported at out.
 
-No sample lies beyond 12 mV, so no cause search was needed. The largest offset, +8.19 mV in seed 20003, has two parts of the same sign: OTA1's input offset (+5.5 mV at out) and the network's resistor mismatch (+4.7 mV). The replica gives -1.4 to -1.5 mV in every sample.
+No sample lies beyond 12 mV, so no cause search was needed. The largest offset, +8.19 mV in seed 20003, has two parts of the same sign: OTA1's input offset (+5.5 mV at out) and the rest (+4.7 mV), where the resistor mismatch of summing network A appears. The replica gives -1.35 to -1.57 mV in every sample.
 
 ## Run times
 
