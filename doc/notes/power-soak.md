@@ -17,6 +17,9 @@ The runs below were made with `make soak` on scratch copies of the working tree,
 | sense cleared when the other gate rises | 1 of 4: 4 (122.66 µs, ESD diode to pvdd) | 2 of 4: 1 (64.88 µs, gp), 4 (48.88 µs, ESD diode to pvdd) | 1 of 3: 3 (105.21 µs, substrate diode of the ESD device to pvdd) |
 | the same, gate chains a quarter as wide, 18.6 kohm sense | 2 of 4: 1 (125.85 µs, ESD diode to pvdd), 4 (129.38 µs, ESD diode to pvdd) | 0 of 5 | 0 of 5 |
 | requests cross-coupled, sense cleared from the request | 4 of 5: 1 (113.98 µs, ESD diode to pvdd), 3 (57.72 µs, substrate diode of the ESD device to pvdd), 4 (64.27 µs, ESD diode to pvdd), 5 (109.46 µs, gp) | 2 of 5: 1 (59.70 µs, substrate diode of the ESD device to pvdd), 5 (59.37 µs, ESD diode to pvdd) | 1 of 5: 2 (129.94 µs, ESD diode to pvdd) |
+| the same, Schottky clamps of 10 by 10 at `out` (`power-clamps.md`) | 5 of 5: 1 (105.61 µs, gp), 2 (54.94 µs, source of the bridge NMOS), 3 (43.19 µs, gate of XMG4N), 4 (58.84 µs, gate of XMG4N), 5 (52.97 µs, substrate diode of the ESD device to pvdd) | 2 of 5: 3 (60.32 µs, ESD diode to pvdd), 5 (63.89 µs, ESD diode to pvdd) | 0 of 5 |
+| slow turn-on, PMOS chain of two stages, 300 µm turn-off PMOS (first cut of `gate_drv-soft-turn-on.md`) | 4 of 5: 1 (58.27 µs, ESD diode to pvdd), 3 (52.42 µs, ESD diode to pvdd), 4 (117.64 µs, ESD diode to pvdd), 5 (65.22 µs, pvdd) | 2 of 5: 3 (53.83 µs, ESD diode to pvdd), 4 (124.66 µs, ESD diode to pvdd) | 0 of 5 |
+| slow turn-on, 600 µm turn-off PMOS (adopted) | V3POWER |
 
 | decide, stops of the seeds run | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -24,6 +27,9 @@ The runs below were made with `make soak` on scratch copies of the working tree,
 | sense cleared when the other gate rises | 0 of 3 | 0 of 4 | 1 of 4: 3 (65.69 µs, gp) |
 | the same, gate chains a quarter as wide, 18.6 kohm sense | 0 of 4 | 0 of 4 | 1 of 4: 1 (33.08 µs, ESD diode to pvdd) |
 | requests cross-coupled, sense cleared from the request | 0 of 5 | 0 of 5 | 3 of 5: 1 (56.76 µs, gp), 3 (4.35 µs, source of the bridge NMOS), 4 (27.68 µs, gp) |
+| the same, Schottky clamps of 10 by 10 at `out` | 0 of 5 | 0 of 5 | 3 of 5: 1 (20.25 µs, gp), 3 (4.35 µs, source of the bridge NMOS), 4 (27.68 µs, gp) |
+| slow turn-on, PMOS chain of two stages, 300 µm turn-off PMOS | 0 of 5 | 0 of 5 | 0 of 5 |
+| slow turn-on, 600 µm turn-off PMOS (adopted) | V3DECIDE |
 
 The stop of seed 1 at ss_cold falls at the same instant, 64.8821 µs, with and without the first version of the overlap fix. It lies 2 ns into a falling input edge of 5.5 ns, while the output level shifter flips and the gate chain of the bridge PMOS is about to answer, as in the two-minute reproducer that showed the stops to need a latch flipping inside a long time step.
 

@@ -1,6 +1,6 @@
 # Newton iterates that leave the rails and turn to NaN
 
-The stops on "timestep too small" in the power path behave as a rate (`power-soak.md`). To see what the simulator does at a stop, we reran stopped runs with a probe that prints node voltages at every Newton iteration. The probe is a Verilog-A device without current (`benches/newton_probe.va`, built with OpenVAF), and `make probe` (`dogla/newton_probe.py`) places it on a copy of a signoff run folder and lists, for each watched node, the iterate farthest outside the rails and the first NaN. The probe moved none of the stops: each run stopped at the same instant and after the same number of accepted points as without it.
+The stops on "timestep too small" in the power path behave as a rate (`power-soak.md`). To see what the simulator does at a stop, we reran stopped runs with a probe that prints node voltages at every Newton iteration. The probe is a Verilog-A device without current (`benches/newton_probe.va`, built with OpenVAF), and `make probe` (`dogla/newton_probe.py`) places it on a copy of a signoff run folder and lists, for each watched node, the iterate farthest outside the rails and the first NaN. In the two power runs below the probe moved nothing: each stopped at the same instant and after the same number of accepted points as without it. In the loop run at ss_cold of the same CI, which stopped at 97.36 µs, the probe did move the stop, as any added device may: the probed run passed 110 µs and was then stopped by hand, so the loop has no record here.
 
 ## What the iterates show
 
