@@ -25,7 +25,7 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 | cal_cmp | ap an tp tn clk q vdd vss | clocked comparator of the search, switched-capacitor subtraction into a two-stage preamplifier with output offset storage and a StrongARM latch, swapping about 120 ns after its clock rises |
 | sum_net | x xb mid out pvdd sp sn cal drive runb vref vdd vss | rppd summing network with T-switches, Rcm and its vdd/vss foot, and the Rcal branches; every unit R is eight series segments (`sum_resistor`), so the schematic carries the delay of the strip (`doc/notes/sum_net-resistor-segments.md`) |
 | lvl_shift | in out outb vdd pvdd vss | cross-coupled hv level shifter that defaults to out low while vdd is absent |
-| gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en; each request excludes the other and waits for the other gate to be seen off (`doc/notes/gate_drv-overlap.md`) |
+| gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en; each request excludes the other and waits for the other gate to be seen off (`doc/notes/gate_drv-overlap.md`); the last stages turn the bridge on in about 3 ns and off in about 1 ns (`doc/notes/gate_drv-soft-turn-on.md`) |
 | hbridge | gp gn out pvdd vss | sg13_hv PMOS and NMOS power devices |
 | in_replica | in x xb pvdd vss | small hv inverters that make x and xb on the rail |
 
@@ -51,33 +51,38 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from `.ci/run` of commit d699937 on a clean clone (`signoff run`, 69 minutes on 8 cores, SIGNOFF OPEN), unless a row names another run. The commits after it change only the pending list and the documents, up to b798ad6, which draws the summing resistors as segments and moves the tau row at tt to -1.41 % (code 14) in its own cal run (`doc/notes/sum_net-resistor-segments.md`). The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. A dash means that the run at that corner stopped or reached its time-out before the figure was measured. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit 2fafbfc on a clean clone (`signoff run`, SIGNOFF FAIL only because its pending list still held three rows that the run met), unless a row names another run. The commits after it change no circuit, bench or configuration. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. Every run of that CI ended, at every corner and sample. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.016 dB | | |
-| no_skip | skipped pulses over 130 µs | 0 | 0 in 98 periods | - (stop at 97.36 µs) | - (stop at 77.60 µs) |
-| idd | VDD current over the window | 0.8 mA | 0.535 mA | | |
-| psrr | 20 kHz ripple rejection, zero input | 26 dB | 36.94 dB | - (stop at 49.23 µs) | 38.33 dB |
-| tau | worst time-constant error after the search | ±4 % | +0.33 % (code 15) | -2.04 % (code 4) | -0.61 % (code 28) |
-| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -3.00 to -1.14 % (code 4 in every sample) | |
-| tau_uncal | error at the middle code | reported | +3.8 % | +20.0 % | -14.9 % |
-| cal_code_margin | distance of the code to the nearer end | 3 codes | 15 | 4 | 3 |
-| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -5.55 to +2.83 mV (7 of 8; sample 1 stops at 16.03 µs, in the search) | |
+| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.030 dB | | |
+| no_skip | skipped pulses over 130 µs | 0 | 0 in 98 periods | 0 in 98 periods | 0 in 98 periods |
+| idd | VDD current over the window | 0.8 mA | 0.519 mA | | |
+| loop delay | comparator input crossing to `out` at half of pvdd, rising and falling, reported | | 14.8, 12.8 ns | 17.8, 15.0 ns | 13.0, 11.4 ns |
+| psrr | 20 kHz ripple rejection, zero input | 26 dB | 37.75 dB | 32.67 dB | 38.34 dB |
+| tau | worst time-constant error after the search | ±4 % | -1.41 % (code 14) | -2.11 % (code 4) | +0.41 % (code 28) |
+| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -3.01 to +0.95 % (code 4 or 5) | |
+| tau_uncal | error at the middle code | reported | +3.9 % | +20.5 % | -14.9 % |
+| cal_code_margin | distance of the code to the nearer end | 3 codes | 14 | 4 | 3 |
+| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -9.25 to +0.96 mV | |
 | ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 69.0°, 55.1° | 88.3 dB, 73.5°, 60.8° | 80.3 dB, 66.6°, 51.3° |
 | ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 72.4°, 63.0° | 78.4°, 68.5° | 67.8°, 58.9° |
-| ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.6°, 70.5° | 79.0°, 77.1° | 76.7°, 61.9° |
+| ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.1°, 71.8° | 78.8°, 78.4° | 76.0°, 63.2° |
 | calcmp_decisions | wrong calibration-comparator decisions, nominal | 0 | 0 | 0 | 0 |
 | calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | -0.79 to +0.48 mV | | |
 | nopower_lv, nopower_load | lv node peak and load current, pvdd up and vdd absent | 1.65 V, 1 mA | 10 mV, 10 µA | 8 mV, 8.6 µA | 13 mV, 12 µA |
-| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.52 V, 5.5 µA | 1.53 V, 1.6 µA | 1.62 V (gate to bulk of the latch PMOS of cal_cmp), 7.1 µA |
-| replica_skew | rising less falling delay from pwm_in to x | ±0.5 ns | -0.20 ns | -0.23 ns | -0.19 ns |
-| segments_drawn | delay of the drawn summing unit against 16 segments, `signoff sim` of the segments bench on commit b798ad6 | ±5 % | -1.92 % | -1.91 % | -1.93 % |
-| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | 1.62 V (gate to bulk of the latch PMOS of cal_cmp) |
-| stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | 4.27 V (XMNE of gate_drv), 4.44 V, 4.50 V |
-| power_stops, decide_stops | soak runs that stop, seed 1 | 0 | 1, 0 | 1, 0 | 0, 1 |
-| power_gate_gap, decide_gate_gap | shortest gap between the bridge gates | above 0 | -, 4.57 ns | -, 5.23 ns | 2.73 ns, - |
-| power_ipvdd_zero | PVDD current at zero input less the load's carrier current | 150 µA | - | - | 78 µA |
+| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.52 V, 3.6 µA | 1.53 V, 1.3 µA | 1.62 V (gate to bulk of the latch input PMOS of cal_cmp), 4.7 µA |
+| replica_skew | rising less falling delay from pwm_in to x | ±0.5 ns | | -0.23 ns (worst) | |
+| segments_drawn | delay of the drawn summing unit against 16 segments | ±5 % | -1.92 % | -1.91 % | -1.93 % |
+| driver_dead_rise, driver_dead_fall | dead time over ten input pulses | 3 to 8 ns | 5.59, 4.63 ns | 6.61, 5.30 ns | 4.73, 4.08 ns |
+| driver_ipvdd_path | PVDD current at 50 % less the load's carrier current, driver bench | 150 µA | 61.7 µA | 51.8 µA | 73.1 µA |
+| stress_lv | lv device peak over power-up, calibration and running | 1.65 V | | | 1.62 V (gate to bulk of the latch input PMOS of cal_cmp) |
+| stress_hv_vgs, vgd, vds | hv device peaks, reported | | | | 4.23 V (XMNB of gate_drv), 4.44 V, 4.50 V (bridge PMOS) |
+| power_stops, decide_stops | soak runs that stop, seed 1 | 0 | 0, 0 | 0, 0 | 0, 0 |
+| power_gate_gap, decide_gate_gap | shortest gap between the bridge gates | above 0 | 3.99, 4.63 ns | 1.13, 5.31 ns | 1.15, 4.08 ns |
+| power_ipvdd_zero | PVDD current at zero input less the load's carrier current | 150 µA | 61.7 µA | 51.8 µA | 73.1 µA |
+
+Seed 1 of the soak benches ends at every corner, but the seeds 2 to 5 of `make soak` still stop in some runs (`doc/notes/power-soak.md`). The probe of `make probe` shows that such a stop lies in the simulator's Newton iteration, not in the circuit (`doc/notes/sim-newton-divergence.md`), and `soak_rate` in `signoff/pending` says so.
 
 The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners, the loop runs at the two supply crossings and the load offset over sixteen mismatch seeds at ss_cold.
 
@@ -119,6 +124,7 @@ The savings come from the two-period trials (the search ends at 19.7 µs instead
 | `make crossings` | the shortest bench of each block at the supply, temperature and passive crossings, and the loop bench at the two supply crossings, outside CI |
 | `make seeds` | the offset bench at ss_cold on seeds 20001 to 20008, then every offset sample of that run and of the last `make test` against the ±12 mV design goal, outside CI |
 | `make soak` | the power and decide benches on seeds 1 to 5 at every corner, outside CI (`doc/notes/power-soak.md`) |
+| `make probe RUN=... FROM=... NODES=...` | reruns one run folder with a probe that prints the Newton iterates of the given nodes, outside CI (`doc/notes/sim-newton-divergence.md`) |
 
 The project needs ngspice 45 with the XSPICE code models and d_cosim, Icarus Verilog 13 built with libvvp, KLayout with the kit's PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off tool. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 

@@ -33,8 +33,12 @@ The runs below were made with `make soak` on scratch copies of the working tree,
 
 The stop of seed 1 at ss_cold falls at the same instant, 64.8821 µs, with and without the first version of the overlap fix. It lies 2 ns into a falling input edge of 5.5 ns, while the output level shifter flips and the gate chain of the bridge PMOS is about to answer, as in the two-minute reproducer that showed the stops to need a latch flipping inside a long time step.
 
-Time points come to 930 to 1,020 a PWM period in `power` and about 450 a decision in `decide` at every corner, against the 700 a period that the running loop may take.
+Time points came to 930 to 1,020 a PWM period in `power` and about 450 a decision in `decide` at every corner with the landed driver, and to 870 to 915 and 375 to 430 with the slow turn-on, against the 700 a period that the running loop may take.
 
 ## What the record shows
 
-None of the three changes brings the stop rate to zero. The overlap fix is kept for its own sake (`gate_drv-overlap.md`), and the gate chains a quarter as wide are not, because their runt overlaps grow to -1.7 to -2.0 ns. Most stops now sit in the ESD diodes at `out` or on the bridge PMOS gate, where the coil current commutates in the dead time, which is where clamps sized for the coil current come in next. power_stops and decide_stops stay in `signoff/pending` with the stops of seed 1.
+None of the five changes brings the stop rate to zero. The overlap fix is kept for its own sake (`gate_drv-overlap.md`), and the gate chains a quarter as wide are not, because their runt overlaps grow to -1.7 to -2.0 ns. Clamps at `out` take part of the dead-time current from the body diodes and change no stop (`power-clamps.md`), so they were not kept. The slow turn-on of the last driver stages (`gate_drv-soft-turn-on.md`) is kept for the output's edge rate and its shorter PMOS chain: with it seed 1 of both benches ends at every corner, and so does every run of the clean-clone CI of 2fafbfc, the whole-loop runs included, but the other seeds still stop at about the rate before.
+
+The place that ngspice names changes with every change, because it is only the first device whose convergence test fails. A probe of the Newton iterates at two stops (`sim-newton-divergence.md`) shows the cause: a step of several nanoseconds across a flip of the output level shifter, in which the iterates leave the rails by up to megavolts on PSP nodes and turn to NaN, and ngspice restarts every shorter step from the NaN. The waveform up to the stop stays within the rails. The stop rate is therefore a property of the simulator on this circuit, and `soak_rate` in `signoff/pending` starts with "tool:". CI keeps seed 1 of both benches as the own check that stands in.
+
+The running loop takes 1,223 to 1,256 time points a PWM period in the clean-clone run of 2fafbfc, and the power bench 884 to 915. The looser tolerances that would bring the loop to 700 a period were not tried again, because the soak rate is not zero at the landed settings (`loop_points` in `signoff/pending`).
