@@ -31,4 +31,4 @@ With this chain, seed 1 of both soak benches ends at every corner (`signoff sim 
 | time points a PWM period | 906 | 915 | 884 |
 | `out` beyond pvdd and vss | 0.95, 0.96 V | 1.00, 1.00 V | 0.90, 0.90 V |
 
-The other seeds still stop at a rate much like before (`power-soak.md`). The stops lie in the simulator (`sim-newton-divergence.md`), and the new chain changed their number little.
+Other seeds still stop in some runs (`power-soak.md`). Those stops lie in the simulator (`sim-newton-divergence.md`).

@@ -19,7 +19,7 @@ The runs below were made with `make soak` on scratch copies of the working tree,
 | requests cross-coupled, sense cleared from the request | 4 of 5: 1 (113.98 µs, ESD diode to pvdd), 3 (57.72 µs, substrate diode of the ESD device to pvdd), 4 (64.27 µs, ESD diode to pvdd), 5 (109.46 µs, gp) | 2 of 5: 1 (59.70 µs, substrate diode of the ESD device to pvdd), 5 (59.37 µs, ESD diode to pvdd) | 1 of 5: 2 (129.94 µs, ESD diode to pvdd) |
 | the same, Schottky clamps of 10 by 10 at `out` (`power-clamps.md`) | 5 of 5: 1 (105.61 µs, gp), 2 (54.94 µs, source of the bridge NMOS), 3 (43.19 µs, gate of XMG4N), 4 (58.84 µs, gate of XMG4N), 5 (52.97 µs, substrate diode of the ESD device to pvdd) | 2 of 5: 3 (60.32 µs, ESD diode to pvdd), 5 (63.89 µs, ESD diode to pvdd) | 0 of 5 |
 | slow turn-on, PMOS chain of two stages, 300 µm turn-off PMOS (first cut of `gate_drv-soft-turn-on.md`) | 4 of 5: 1 (58.27 µs, ESD diode to pvdd), 3 (52.42 µs, ESD diode to pvdd), 4 (117.64 µs, ESD diode to pvdd), 5 (65.22 µs, pvdd) | 2 of 5: 3 (53.83 µs, ESD diode to pvdd), 4 (124.66 µs, ESD diode to pvdd) | 0 of 5 |
-| slow turn-on, 600 µm turn-off PMOS (adopted) | V3POWER |
+| slow turn-on, 600 µm turn-off PMOS (adopted) | 1 of 3: 3 (100.73 µs, ESD diode to pvdd) | 0 of 2 | 0 of 3 |
 
 | decide, stops of the seeds run | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -29,15 +29,17 @@ The runs below were made with `make soak` on scratch copies of the working tree,
 | requests cross-coupled, sense cleared from the request | 0 of 5 | 0 of 5 | 3 of 5: 1 (56.76 µs, gp), 3 (4.35 µs, source of the bridge NMOS), 4 (27.68 µs, gp) |
 | the same, Schottky clamps of 10 by 10 at `out` | 0 of 5 | 0 of 5 | 3 of 5: 1 (20.25 µs, gp), 3 (4.35 µs, source of the bridge NMOS), 4 (27.68 µs, gp) |
 | slow turn-on, PMOS chain of two stages, 300 µm turn-off PMOS | 0 of 5 | 0 of 5 | 0 of 5 |
-| slow turn-on, 600 µm turn-off PMOS (adopted) | V3DECIDE |
+| slow turn-on, 600 µm turn-off PMOS (adopted) | 0 of 5 | 0 of 4 | 0 of 5 |
 
 The stop of seed 1 at ss_cold falls at the same instant, 64.8821 µs, with and without the first version of the overlap fix. It lies 2 ns into a falling input edge of 5.5 ns, while the output level shifter flips and the gate chain of the bridge PMOS is about to answer, as in the two-minute reproducer that showed the stops to need a latch flipping inside a long time step.
 
 Time points came to 930 to 1,020 a PWM period in `power` and about 450 a decision in `decide` at every corner with the landed driver, and to 870 to 915 and 375 to 430 with the slow turn-on, against the 700 a period that the running loop may take.
 
+The rows of the slow turn-on were run with `signoff sim soak/dogla.toml` on the working tree of 2fafbfc beside two clean-clone CI runs, so many runs reached the bench's time-out. Those were run again with ngspice alone on their run folders at nice 19, and the seeds missing from a cell (power seeds 4 and 5 at every corner, seed 3 at ss_cold, decide seed 2 at ss_cold) had not ended when this record was written. The shortest gate gap over the runs that ended is 0.28 ns (power seed 2 at ss_cold), with no overlap.
+
 ## What the record shows
 
-None of the five changes brings the stop rate to zero. The overlap fix is kept for its own sake (`gate_drv-overlap.md`), and the gate chains a quarter as wide are not, because their runt overlaps grow to -1.7 to -2.0 ns. Clamps at `out` take part of the dead-time current from the body diodes and change no stop (`power-clamps.md`), so they were not kept. The slow turn-on of the last driver stages (`gate_drv-soft-turn-on.md`) is kept for the output's edge rate and its shorter PMOS chain: with it seed 1 of both benches ends at every corner, and so does every run of the clean-clone CI of 2fafbfc, the whole-loop runs included, but the other seeds still stop at about the rate before.
+None of the five changes brings the stop rate to zero. The overlap fix is kept for its own sake (`gate_drv-overlap.md`), and the gate chains a quarter as wide are not, because their runt overlaps grow to -1.7 to -2.0 ns. Clamps at `out` take part of the dead-time current from the body diodes and change no stop (`power-clamps.md`), so they were not kept. The slow turn-on of the last driver stages (`gate_drv-soft-turn-on.md`) is kept for the output's edge rate and its shorter PMOS chain: with it seed 1 of both benches ends at every corner, and so does every run of the clean-clone CI of 2fafbfc, the whole-loop runs included, but other seeds still stop.
 
 The place that ngspice names changes with every change, because it is only the first device whose convergence test fails. A probe of the Newton iterates at two stops (`sim-newton-divergence.md`) shows the cause: a step of several nanoseconds across a flip of the output level shifter, in which the iterates leave the rails by up to megavolts on PSP nodes and turn to NaN, and ngspice restarts every shorter step from the NaN. The waveform up to the stop stays within the rails. The stop rate is therefore a property of the simulator on this circuit, and `soak_rate` in `signoff/pending` starts with "tool:". CI keeps seed 1 of both benches as the own check that stands in.
 
