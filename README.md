@@ -96,19 +96,19 @@ ngspice runs at reltol 1e-4 with gear integration. The cal, offset, vddfirst, lo
 
 | bench | runs | run minutes, sum | longest run, minutes |
 | --- | --- | --- | --- |
-| loop | 3 | 95.6 | 47.4 (tt; ss_cold and ff_hot stopped) |
-| offset | 8 | 82.1 | 12.1 (sample 1 stopped) |
-| ripple | 3 | 60.0 | 24.1 (ss_cold stopped) |
-| cal | 11 | 42.2 | 4.5 |
-| stress | 1 | 19.3 | 19.3 |
-| calcmp | 11 | 12.1 | 1.2 |
-| vddfirst | 3 | 7.7 | 2.8 |
-| decide, power | 6 | 14.0 | 2.8 |
-| nopower, noise, bias, OTA and replica benches | 18 | 2.6 | 0.4 |
-| planted faults (calcmp twice, power once) | 9 | 7.0 | 1.3 (the three power runs reached their 8-minute time-out and have no rusage line) |
-| all | 76 | 343.0 | |
+| loop | 3 | 192.4 | 65.2 |
+| offset | 8 | 121.8 | 22.4 |
+| ripple | 3 | 108.7 | 36.8 |
+| cal | 11 | 58.9 | 6.1 |
+| stress | 1 | 23.1 | 23.1 |
+| calcmp | 11 | 12.5 | 1.3 |
+| vddfirst | 3 | 11.0 | 3.9 |
+| decide, power | 6 | 16.5 | 2.9 |
+| nopower, noise, bias, OTA, replica, segments and driver benches | 24 | 5.0 | 0.5 |
+| planted faults (calcmp twice, power once) | 9 | 8.6 | 1.5 (the three power runs reached their 8-minute time-out and have no rusage line) |
+| all | 82 | 558.7 | |
 
-The figures come from the clean-clone run of d699937, in which the runs shared 8 cores. The dogla configuration took 69 minutes wall and ended in SIGNOFF FAIL, because the planted fault gate_drv_sense_swap aims at a row that fails without it; that fault now stands in `signoff/pending`, and `make` stopped before the int1_core configuration, which passed in the runs before. The stress run sets the wall time of the rows: it started after 33 minutes and ended after 53. The fault runs then took 16 more minutes, most of it the three power runs of gate_drv_sense_swap, which reach their time-out. The budget of 180 CPU-minutes and 30 minutes wall stays listed in `signoff/pending` (ci_budget).
+The figures come from the clean-clone run of 2fafbfc, in which the runs shared the 8 cores with up to seven other ngspice runs of scratch work for most of the first hour, so each elapsed time is longer than the run's CPU time. The dogla configuration took 100 minutes wall, of which the rows took 84 and the fault runs 16, most of it the three power runs of gate_drv_sense_swap, which reach their time-out. The loop runs set the wall time of the rows. Every run now ends, so the loop, ripple and offset runs cost more than in the run of d699937, where several of them stopped early (343 run-minutes and 69 minutes wall there). The running loop takes 1,240, 1,256 and 1,223 time points a PWM period at tt, ss_cold and ff_hot, against 413 to 429 a period in the search. Both the budget of 180 CPU-minutes and 30 minutes wall and the interim bound of 450 run-minutes and 90 minutes wall are missed, and `ci_budget` and `loop_points` stay in `signoff/pending`.
 
 The clean-clone run of d1607d7, before the soak benches, the new gate driver and the power stage level, took 77 minutes wall and 492 run-minutes. The loop at tt took 65 minutes there and 47 minutes here.
 
