@@ -108,7 +108,7 @@ ngspice runs at reltol 1e-4 with gear integration. The cal, offset, vddfirst, lo
 | planted faults (calcmp twice, power once) | 9 | 8.6 | 1.5 (the three power runs reached their 8-minute time-out and have no rusage line) |
 | all | 82 | 558.7 | |
 
-The figures come from the clean-clone run of 2fafbfc, in which the runs shared the 8 cores with up to seven other ngspice runs of scratch work for most of the first hour, so each elapsed time is longer than the run's CPU time. The dogla configuration took 100 minutes wall, of which the rows took 84 and the fault runs 16, most of it the three power runs of gate_drv_sense_swap, which reach their time-out. The loop runs set the wall time of the rows. Every run now ends, so the loop, ripple and offset runs cost more than in the run of d699937, where several of them stopped early (343 run-minutes and 69 minutes wall there). The running loop takes 1,240, 1,256 and 1,223 time points a PWM period at tt, ss_cold and ff_hot, against 413 to 429 a period in the search. Both the budget of 180 CPU-minutes and 30 minutes wall and the interim bound of 450 run-minutes and 90 minutes wall are missed, and `ci_budget` and `loop_points` stay in `signoff/pending`.
+The figures come from the clean-clone run of 2fafbfc, in which the runs shared the 8 cores with up to ten other ngspice runs of scratch work for most of its first hour, so each elapsed time is longer than the run's CPU time. The dogla configuration took 100 minutes wall, of which the rows took 84 and the fault runs 16, most of it the three power runs of gate_drv_sense_swap, which reach their time-out. The loop runs set the wall time of the rows. Every run now ends, so the loop, ripple and offset runs cost more than in the run of d699937, where several of them stopped early (343 run-minutes and 69 minutes wall there). The running loop takes 1,240, 1,256 and 1,223 time points a PWM period at tt, ss_cold and ff_hot, against 413 to 429 a period in the search. Both the budget of 180 CPU-minutes and 30 minutes wall and the interim bound of 450 run-minutes and 90 minutes wall are missed, and `ci_budget` and `loop_points` stay in `signoff/pending`.
 
 The clean-clone run of d1607d7, before the soak benches, the new gate driver and the power stage level, took 77 minutes wall and 492 run-minutes. The loop at tt took 65 minutes there and 47 minutes here.
 
