@@ -48,6 +48,9 @@ Rrecv recv mid 32
 .tran 20n {stop} 0 10n
 
 .control
+* Time-point budget, counted and not timed: a run stops at 90,000 points, against
+* the 58,500 that seed 2 took at ss_cold, and counts as a stop.
+stop after 90000
 run
 rusage everything
 let last = length(time) - 1

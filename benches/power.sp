@@ -36,7 +36,19 @@ Rrecv recv mid 32
 .tran 20n {stop} 0 10n
 
 .control
+* Time-point budget, counted and not timed: the first 20,000 points must reach 10 us,
+* where the power path takes about 5,700, and the run stops at 120,000, 1,200 a PWM
+* period against the 865 to 915 that it takes at every corner. A run stopped by the
+* budget counts as a stop, so a ringing driver fails within a minute instead of
+* reaching the bench's time-out.
+stop after 20000
 run
+let early = length(time)
+let early_time = time[early - 1]
+if early >= 20000 & early_time > 10e-6
+  stop after 120000
+  resume
+end
 rusage everything
 let last = length(time) - 1
 let reached_us = time[last] * 1e6

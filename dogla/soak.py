@@ -98,16 +98,22 @@ POWER_NAMES = ["q", "out", "gp", "gn", "pvdd", "ipvdd", "icoil"]
 
 def power(folder):
     time, v = measure.load_wrdata(folder / "power.txt", POWER_NAMES)
+
+    # A run that stops early gives the figures that its length covers. The rows of the others
+    # fail as not measured, beside the stop itself in power_stops.
+    figures = {}
     running = time >= START
     periods = (time[-1] - START) / pwm.PERIOD
-    if periods <= 0:
-        raise measure.MeasureError(f"the run ends at {time[-1]:g} s, before the pattern starts")
-    return dict(
-        points_per_period=np.count_nonzero(running) / periods,
-        **stage_figures(time, v, running),
-        ipvdd_zero_ua=-measure.mean(time, v["ipvdd"], *ZERO_WINDOW) * 1e6,
-        ipvdd_path_ua=path_current(time, v) * 1e6,
-    )
+    if periods > 0:
+        figures.update(points_per_period=np.count_nonzero(running) / periods, **stage_figures(time, v, running))
+    else:
+        print(f"the run ends at {time[-1]:g} s, before the pattern starts", file=sys.stderr)
+    if time[-1] >= ZERO_WINDOW[1]:
+        figures.update(ipvdd_zero_ua=-measure.mean(time, v["ipvdd"], *ZERO_WINDOW) * 1e6,
+                       ipvdd_path_ua=path_current(time, v) * 1e6)
+    else:
+        print(f"the run ends at {time[-1]:g} s, inside the zero-input window", file=sys.stderr)
+    return figures
 
 
 def stage_figures(time, v, running):

@@ -121,8 +121,17 @@ def test_power_without_its_file(tmp_path):
         soak.power(tmp_path)
 
 
-def test_power_run_that_stops_before_the_zero_window(tmp_path):
+def test_power_run_that_stops_before_the_zero_window(tmp_path, capsys):
     time, columns = power_waves(stop=10e-6)
     write_power(tmp_path / "power.txt", time, columns)
-    with pytest.raises(MeasureError, match="outside the run"):
-        soak.power(tmp_path)
+    figures = soak.power(tmp_path)
+    assert "ipvdd_zero_ua" not in figures and "ipvdd_path_ua" not in figures
+    assert figures["gate_gap_ns"] == pytest.approx(4.0, abs=0.25)
+    assert "inside the zero-input window" in capsys.readouterr().err
+
+
+def test_power_run_that_stops_before_the_pattern(tmp_path, capsys):
+    time, columns = power_waves(stop=2.5e-6)
+    write_power(tmp_path / "power.txt", time, columns)
+    assert soak.power(tmp_path) == {}
+    assert "before the pattern starts" in capsys.readouterr().err

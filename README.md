@@ -82,7 +82,7 @@ The figures below come from `.ci/run` of commit 2fafbfc on a clean clone (`signo
 | power_gate_gap, decide_gate_gap | shortest gap between the bridge gates | above 0 | 3.99, 4.63 ns | 1.13, 5.31 ns | 1.15, 4.08 ns |
 | power_ipvdd_zero | PVDD current at zero input less the load's carrier current | 150 µA | 61.7 µA | 51.8 µA | 73.1 µA |
 
-Seed 1 of the soak benches ends at every corner, but the seeds 2 to 5 of `make soak` still stop in some runs (`doc/notes/power-soak.md`). The probe of `make probe` shows that such a stop lies in the simulator's Newton iteration, not in the circuit (`doc/notes/sim-newton-divergence.md`), and `soak_rate` in `signoff/pending` says so.
+Seed 1 of the soak benches ends at every corner. Of the 30 runs of `make soak` (seeds 1 to 5 of both benches at the three corners), two stop, power seed 3 at tt and at ss_cold (`doc/notes/power-soak.md`). The probe of `make probe` shows that such a stop lies in the simulator's Newton iteration, not in the circuit (`doc/notes/sim-newton-divergence.md`), and `soak_rate` in `signoff/pending` says so.
 
 The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners, the loop runs at the two supply crossings and the load offset over sixteen mismatch seeds at ss_cold.
 
