@@ -273,7 +273,7 @@ This review read the specification and the plan after the PVDD-good start, the t
      - ``pvdd_ok`` compares against VREF but had no VREF or bias port.
      - minor
      - Ports ``pvdd vref ok vdd vss``, self-biased from VDD with its own start-up, or with an ``ib`` port from bias.
-     - Open. ``pvdd_ok`` and its bench, with start-up at every corner, are not built.
+     - ``circuits/pvdd_ok.spice`` has the ports ``pvdd vref ok vdd vss`` and a self-biased comparator with its own start-up. The ``pvdd_ok`` bench starts it with VDD first and with PVDD first at every corner (rows pvdd_ok_startup, pvdd_ok_fall, pvdd_ok_fall_mc, pvdd_ok_ivdd and pvdd_ok_ipvdd, ``doc/notes/pvdd_ok-detector.md``). The top level does not contain it yet.
 
 A second reading of the same plan set the measured run costs against the bounds of CI, looking for bounds that the costs cannot hold, steps that undo one another, and changes that would break a met row. Nothing was simulated for it.
 

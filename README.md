@@ -28,6 +28,9 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 | gate_drv | in en gp gn pvdd vss | break-before-make dead time and tapered hv drivers, both devices off unless en; each request excludes the other and waits for the other gate to be seen off (`doc/notes/gate_drv-overlap.md`); the last stages turn the bridge on in about 3 ns and off in about 1 ns (`doc/notes/gate_drv-soft-turn-on.md`) |
 | hbridge | gp gn out pvdd vss | sg13_hv PMOS and NMOS power devices |
 | in_replica | in x xb pvdd vss | small hv inverters that make x and xb on the rail |
+| pvdd_ok | pvdd vref ok vdd vss | PVDD-good detector: an rppd divider of 90 equal units and a self-biased lv comparator with hysteresis against VREF, with its own start-up; ok falls near 2.66 V and rises near 2.70 V (`doc/notes/pvdd_ok-detector.md`) |
+
+`pvdd_ok` is built and judged on its own bench. The search logic does not yet take `ok`, so the top level does not contain it.
 
 `sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. integ2 and lpf carry three and five units more than integrator 1 on each side, because OTA1's finite bandwidth on its noise gain of 5.8 makes τ1 run 5 to 7 % above R·C (`doc/notes/integ1-bandwidth-tau.md`). The levels `integ1`, `integ2`, `lpf`, `loop_filter`, `power_stage` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, the pad and ESD diodes at `out`, and estimated wire loads.
 
