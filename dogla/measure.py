@@ -46,6 +46,14 @@ def window(time, values, start, stop):
     return time[keep], values[keep]
 
 
+def points_per_period(time, start, stop, period):
+    """Simulator time points inside start to stop, for each period of that length."""
+    if not period > 0:
+        raise MeasureError(f"period {period} is not positive")
+    inside, _ = window(time, time, start, stop)
+    return inside.size * period / (stop - start)
+
+
 def uniform(time, values, start, stop, points=1 << 15):
     grid = np.linspace(start, stop, points, endpoint=False)
     window(time, values, start, stop)

@@ -22,6 +22,14 @@ def calibrated(time, v, vdd, start):
     return done[0]
 
 
+def run_points(time, done):
+    """Time points a PWM period in the search and with the loop running."""
+    return dict(
+        search_points_per_period=measure.points_per_period(time, time[0], done, CARRIER),
+        points_per_period=measure.points_per_period(time, done, time[-1], CARRIER),
+    )
+
+
 # LOOP
 
 def loop(folder, vdd):
@@ -55,6 +63,7 @@ def loop(folder, vdd):
         loop_delay_rise_ns=delay_rise * 1e9,
         loop_delay_fall_ns=delay_fall * 1e9,
         loop_delay_unpaired=unpaired,
+        **run_points(time, done),
     )
 
 
@@ -78,10 +87,11 @@ def carrier_free_tone(time, values):
 
 def ripple(folder, vdd):
     time, v = measure.load_wrdata(folder / "ripple.txt", WAVE_NAMES)
-    calibrated(time, v, vdd, RIPPLE_START)
+    done = calibrated(time, v, vdd, RIPPLE_START)
     rail = carrier_free_tone(time, v["pvdd"])
     load = carrier_free_tone(time, v["recv"] - v["mid"])
-    return dict(rail_mv=rail * 1e3, load_uv=load * 1e6, psrr_db=measure.ratio_db(rail, load))
+    return dict(rail_mv=rail * 1e3, load_uv=load * 1e6, psrr_db=measure.ratio_db(rail, load),
+                **run_points(time, done))
 
 
 def ripple_windows(folder, vdd):
@@ -101,12 +111,13 @@ def offset(folder, vdd):
     start = SETTLED
     stop = start + 10 * CARRIER
     time, v = measure.load_wrdata(folder / "offset.txt", OFFSET_NAMES)
-    calibrated(time, v, vdd, start)
+    done = calibrated(time, v, vdd, start)
     pvdd = measure.mean(time, v["pvdd"], start, stop)
     skew = measure.edge_skew(time, v["pwm_in"], v["x"], vdd / 2, pvdd / 2, start, stop, CARRIER / 4)
     return dict(
         offset_mv=measure.mean(time, v["recv"] - v["mid"], start, stop) * 1e3,
         x_skew_ns=skew * 1e9,
+        **run_points(time, done),
     )
 
 

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from dogla import measure, post
 from dogla.benches import report
 from dogla.measure import MeasureError
 
@@ -205,7 +206,18 @@ def stress(folder):
         hv = worst(result, HV_MODELS, [pair])
         figures[f"hv_v{pair}_peak_v"] = hv[0]
         print(f"hv worst v{pair}: {hv[1]}")
+    figures.update(run_points(time, vectors))
     return figures
+
+
+def run_points(time, vectors):
+    for name in ("cal_done", "vdd"):
+        if name not in vectors:
+            raise MeasureError(f"node {name} not in the raw file")
+    done = measure.crossings(time, vectors["cal_done"], np.max(vectors["vdd"]) / 2)
+    if done.size == 0:
+        raise MeasureError("calibration did not finish")
+    return post.run_points(time, done[0])
 
 
 def load_current(time, vectors):

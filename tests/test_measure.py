@@ -538,3 +538,23 @@ def test_mean_reaches_the_window_edges():
     # exact: 0.5 s at 0, the ramp from 0.45 to 0.55 s, then 3 V until 1.0 s
     assert measure.mean(time, values, 0.1, 1.0) == pytest.approx((0.1 * 1.5 + 0.45 * 3.0) / 0.9)
     assert measure.mean(time, values, 0.6, 1.0) == pytest.approx(3.0)
+
+
+# TIME POINTS
+
+def test_points_per_period_known_answer():
+    time = np.concatenate([np.arange(0, 10e-6, 10e-9), np.arange(10e-6, 20e-6, 1e-9)])
+    period = 1 / 768e3
+    assert measure.points_per_period(time, 0.0, 10e-6, period) == pytest.approx(130.2, rel=0.01)
+    assert measure.points_per_period(time, 10e-6, time[-1], period) == pytest.approx(1302, rel=0.01)
+
+
+def test_points_per_period_fails_on_a_bad_window():
+    time = np.arange(0, 10e-6, 10e-9)
+    with pytest.raises(MeasureError, match="empty window"):
+        measure.points_per_period(time, 5e-6, 2e-6, 1e-6)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.points_per_period(time, 5e-6, 20e-6, 1e-6)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.points_per_period(time, 0.0, 5e-6, 0.0)
+

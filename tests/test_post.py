@@ -79,6 +79,15 @@ def test_loop_delay(tmp_path, grid, rise_lead, fall_lead):
     assert figures["loop_delay_ns"] == pytest.approx(30.0, abs=2.6)
 
 
+def test_loop_time_points_on_each_side_of_the_search(tmp_path):
+    grid = np.concatenate([np.arange(0, 26e-6, 10e-9), np.arange(26e-6, 166e-6, 5e-9)])
+    load = 0.8 * PVDD / 2 * load_divider(10e3) * np.sin(2 * math.pi * 10e3 * grid)
+    write(tmp_path / "loop.txt", grid, loop_waves(grid, load=load) + comparator_waves(grid))
+    figures = post.loop(tmp_path, VDD)
+    assert figures["search_points_per_period"] == pytest.approx(130.2, rel=0.01)
+    assert figures["points_per_period"] == pytest.approx(260.4, rel=0.01)
+
+
 def test_loop_delay_fails_on_a_swapped_comparator_input(tmp_path, grid):
     load = 0.7 * np.sin(2 * math.pi * 10e3 * grid)
     v2p, v2n, v3p, v3n = comparator_waves(grid)

@@ -41,8 +41,10 @@ def bench(tmp_path):
     time = np.linspace(0, 1e-6, 101)
     gate = np.where(time > 0.5e-6, 1.2, 0.0)
     drain = np.where(time > 0.5e-6, 0.1, 1.5)
+    done = np.where(time > 0.3e-6, 1.2, 0.0)
     write_raw(tmp_path / "stress.raw", time,
-              {"v(a)": gate, "v(b)": drain, "v(hv)": np.full_like(time, 3.6)})
+              {"v(a)": gate, "v(b)": drain, "v(hv)": np.full_like(time, 3.6),
+               "v(cal_done)": done, "v(vdd)": np.full_like(time, 1.2)})
     return tmp_path
 
 
@@ -69,6 +71,24 @@ def test_worst_picks_largest_in_both_orders():
     high = ("b", "sg13_lv_nmos", {pair: 1.7 for pair in stress.PAIRS})
     assert stress.worst([low, high], stress.LV_MODELS, ["gs"])[1] == "b"
     assert stress.worst([high, low], stress.LV_MODELS, ["gs"])[1] == "b"
+
+
+def test_points_before_and_after_the_search(bench):
+    figures = stress.stress(bench)
+    # 10 ns steps: 130.2 points a PWM period on either side of cal_done at 0.3 us
+    assert figures["search_points_per_period"] == pytest.approx(130.2, rel=0.05)
+    assert figures["points_per_period"] == pytest.approx(130.2, rel=0.02)
+
+
+def test_points_need_the_calibration(bench):
+    time = np.linspace(0, 1e-6, 101)
+    write_raw(bench / "stress.raw", time, {"v(a)": time, "v(b)": time, "v(hv)": time,
+                                           "v(cal_done)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.2)})
+    with pytest.raises(MeasureError, match="calibration did not finish"):
+        stress.stress(bench)
+    write_raw(bench / "stress.raw", time, {"v(a)": time, "v(b)": time, "v(hv)": time})
+    with pytest.raises(MeasureError, match="cal_done not in the raw file"):
+        stress.stress(bench)
 
 
 def test_sign_of_swing_counts(bench):
