@@ -248,7 +248,7 @@ This review read the specification and the plan after the PVDD-good start, the t
      - The offset budget does not close. σ(Vos) of 0.7 mV for OTA1 alone gives 4.06 mV σ at the load at noise gain 5.8, OTA1's systematic 0.3 mV gives 1.74 mV, and 1 ns of edge asymmetry in the x path, outside the loop, moves the load by 2.30 mV. That is 4.04 + 3 × 4.06 = 16.2 mV before any resistor mismatch, against 15 mV. The landed samples spread from -10.47 to +0.85 mV. With -0.90 mV for sample 7 from a trial run, their mean is -4.0 mV and σ about 4.2 mV, so mean plus 3σ reaches 16.5 mV and a new seed can miss the row.
      - serious
      - σ(Vos) of ota_int at most 0.35 mV (an input pair of four times the area). At most 0.5 ns of edge asymmetry over corners in the whole path from ``pwm_in`` to x (the ``en`` gate, the replica's level shifter and in_replica), measured in the offset bench. At the load, systematic at most 3 mV and σ at most 4 mV.
-     - The x-path skew is built. The replica bench puts the ``en`` gate ahead of its level shifter and prints ``x_skew_ns`` at each corner (own row replica_skew), and the offset bench prints it over its samples. Open: the input pair of ota_int is still 60 µm by 2.5 µm (150 µm², σ near 0.45 mV by its netlist comment), offset_mc still lacks sample 7 (stop at 26.30 µs), and the offset run on 8 more seeds outside CI is not made.
+     - The x-path skew is built. The replica bench puts the ``en`` gate ahead of its level shifter and prints ``x_skew_ns`` at each corner (own row replica_skew), and the offset bench prints it over its samples. Open: the input pair of ota_int is still 60 µm by 2.5 µm (150 µm², σ near 0.45 mV by its netlist comment), All 8 samples of offset_mc end (-9.25 to +0.96 mV in the clean-clone run of 721f10f). Of 8 more seeds outside CI (``doc/crossings.md``), six end and the worst gives -13.57 mV, beyond the goal of ±12 mV, of which OTA1's input offset of about 2.0 mV makes -11.57 mV at out.
    * - 26
      - The reset short ties each summing node to the opposite output, so during a short the summing node sits at the output common level (vcm). After release it relaxes to the network's level with C1/Gin, about 0.55 µs or 42 % of the ramp, so the ramp does not run OTA1 at the loop's summing level. At VDD 1.08 V with PVDD 3.6 V the node averages 0.15 V low and spends the first 0.42 µs below 0.75 V. That is three times the shortfall at VDD 1.32 V with PVDD 3.0 V, and the trim cannot absorb it.
      - serious
@@ -290,17 +290,17 @@ A second reading of the same plan set the measured run costs against the bounds 
      - The loop at ss_cold with KLU, on shared cores, ended after 6,096 s with 155,773 points, about 1,300 a PWM period. That alone exceeds a 90-minute CI bound before any tighter step control, and trtol 1, which removed the stops of the reproducing deck, costs 1.8 times the points.
      - serious
      - The running loop takes at most 700 points a PWM period at every corner, at settings under which the soak benches show no stop. The points go to the switching nodes of the level shifter, gate driver and bridge, so fewer of them and gate edges of a few nanoseconds go together.
-     - Open. The loop bench prints no figure of points per period, the soak benches do not exist, and the README's run table gives no such figure.
+     - Open. The loop, ripple, offset and stress benches print their time points a PWM period, and the soak benches theirs a period or a decision. The loop takes 1,245, 1,259 and 1,226 at tt, ss_cold and ff_hot in the clean-clone run of 721f10f, against the 700 of row loop_points, which stays in ``signoff/pending``. The step at the driver's edges is held by the charge tolerance of its small devices, and chgtol 1e-13 took the power bench to about 580 a period but stopped 16 of 22 soak runs (``doc/notes/power-soak.md``).
    * - 32
      - A bound in wall minutes on 8 cores says nothing about a machine with fewer cores. The 726 minutes that the clean-clone run of 2edea1d spent with the cores shared come to about 385 CPU-minutes on idle cores, more than 190 minutes on 2 cores.
      - serious
      - Every CI bound also caps the summed run-minutes: 450 once every run ends, 480 with the PVDD-good start, and 520 with the model, logic and flow. ci_budget stays listed until the 180 CPU-minutes are met.
-     - Open. The "all" line of the README's run table sums 503.8 run-minutes over 64 runs, without the three that reached their time-out, and no bound in run-minutes is set. ci_budget stays in ``signoff/pending``.
+     - Open. The "all" line of the README's run table sums 595.6 run-minutes over 96 runs in the clean-clone run of 721f10f, the planted faults included, against the bound of 450, and ci_budget in ``signoff/pending`` carries both bounds.
    * - 33
      - Bounds stated as minutes above the previous run depend on where the simulator's stops fall. Any netlist change moves a stop, and a run that used to stop early then runs to its end.
      - serious
      - Absolute bounds of 90, 95 and 105 minutes wall.
-     - Open. ``signoff/dogla.toml`` sets a time-out per bench (75 minutes for loop and ripple), and the README gives no bound of 90, 95 or 105 minutes for the whole run.
+     - Open. The README and ci_budget state the bound of 90 minutes wall against the 94 minutes of the clean-clone run of 721f10f. The soak decks now end a run by its count of time points rather than by the bench's time-out. The bounds of 95 and 105 minutes belong to the PVDD-good start and to the model, logic and flow, and are not stated yet.
    * - 34
      - A ramp at the running noise gain does not make the extra units of integ2 and lpf redundant. They correct OTA1's bandwidth term N/(ωu·R·C) between the stages (τ1/τ2 of 1.052 to 1.066 at one code), which every ramp of integrator 1 carries. Without them τ2 lands about 5 % and τ3 about 9 % below the target.
      - serious

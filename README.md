@@ -54,7 +54,7 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from `.ci/run` of commit 2fafbfc on a clean clone (`signoff run`, SIGNOFF FAIL only because its pending list still held three rows that the run met), unless a row names another run. The commits after it change no circuit, bench or configuration. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. Every run of that CI ended, at every corner and sample. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit 721f10f on a clean clone (`signoff run`, SIGNOFF OPEN, with every failing row in `signoff/pending`), unless a row names another run. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. Every run of that CI ended, at every corner and sample, and the four planted faults were caught. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -62,6 +62,7 @@ The figures below come from `.ci/run` of commit 2fafbfc on a clean clone (`signo
 | no_skip | skipped pulses over 130 µs | 0 | 0 in 98 periods | 0 in 98 periods | 0 in 98 periods |
 | idd | VDD current over the window | 0.8 mA | 0.519 mA | | |
 | loop delay | comparator input crossing to `out` at half of pvdd, rising and falling, reported | | 14.8, 12.8 ns | 17.8, 15.0 ns | 13.0, 11.4 ns |
+| loop_points | time points a PWM period with the loop running (in the search) | 700 | 1,245 (432) | 1,259 (415) | 1,226 (428) |
 | psrr | 20 kHz ripple rejection, zero input | 26 dB | 37.75 dB | 32.67 dB | 38.34 dB |
 | tau | worst time-constant error after the search | ±4 % | -1.41 % (code 14) | -2.11 % (code 4) | +0.41 % (code 28) |
 | tau_mc | the same over 8 samples at ss_cold | ±4 % | | -3.01 to +0.95 % (code 4 or 5) | |
@@ -84,36 +85,39 @@ The figures below come from `.ci/run` of commit 2fafbfc on a clean clone (`signo
 | power_stops, decide_stops | soak runs that stop, seed 1 | 0 | 0, 0 | 0, 0 | 0, 0 |
 | power_gate_gap, decide_gate_gap | shortest gap between the bridge gates | above 0 | 3.99, 4.63 ns | 1.13, 5.31 ns | 1.15, 4.08 ns |
 | power_ipvdd_zero | PVDD current at zero input less the load's carrier current | 150 µA | 61.7 µA | 51.8 µA | 73.1 µA |
+| pvdd_ok_fall, pvdd_ok_fall_mc | PVDD at which `ok` falls, and over 8 samples at ss_cold | 2.55 to 2.8 V | 2.658 V | 2.657 V, 2.644 to 2.660 V | 2.668 V |
+| pvdd_ok_ivdd, pvdd_ok_ipvdd | supply currents of pvdd_ok | 2 µA | 0.90, 1.19 µA | 0.60, 0.99 µA | 1.33, 1.43 µA |
+| pvdd_ok_startup | lowest `ok` after VDD arrives on a settled PVDD | 1.0 V | 1.20 V | 1.08 V | 1.32 V |
 
 Seed 1 of the soak benches ends at every corner. Of the 30 runs of `make soak` (seeds 1 to 5 of both benches at the three corners), two stop, power seed 3 at tt and at ss_cold (`doc/notes/power-soak.md`). The probe of `make probe` shows that such a stop lies in the simulator's Newton iteration, not in the circuit (`doc/notes/sim-newton-divergence.md`), and `soak_rate` in `signoff/pending` says so.
 
-The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners, the loop runs at the two supply crossings and the load offset over sixteen mismatch seeds at ss_cold.
+The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners, the loop runs at the two supply crossings and the load offset over sixteen mismatch seeds at ss_cold. On the present netlist the loop ends at ss_cold_hivdd (no skipped pulse, -0.046 dB, 0.394 mA) and stops at ff_hot_lowvdd at 85.5 µs, and the worst load offset of the 14 seeds that end is -13.57 mV, inside the row but beyond the goal of ±12 mV because of OTA1's input offset (finding 25).
 
 ### The drawn core
 
-`signoff run signoff/int1_core.toml` on commit 2edea1d ends in SIGNOFF PASS (run on its own clean clone, since make stops after the dogla configuration fails): zero DRC errors, LVS matched on 231 devices and 14 ports, 3473 fF of extracted wiring capacitance, and an open-loop gain of 80.3 to 88.3 dB over the three corners on the extracted core (`core_ac`). Each cap_trim side now holds 41 fixed units in the same common-centroid array, and the cell stays 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
+`signoff run signoff/int1_core.toml` ends in SIGNOFF PASS in the clean-clone run of 721f10f, with DRC, LVS, extraction, its two rows and its planted fault passing. The figures of the core as recorded on commit 2edea1d: zero DRC errors, LVS matched on 231 devices and 14 ports, 3473 fF of extracted wiring capacitance, and an open-loop gain of 80.3 to 88.3 dB over the three corners on the extracted core (`core_ac`). Each cap_trim side now holds 41 fixed units in the same common-centroid array, and the cell stays 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
 
 ## Run times
 
-ngspice runs at reltol 1e-4 with gear integration. The cal, offset, vddfirst, loop, ripple, stress, power and decide decks cap the step at 10 ns and calcmp at 2 ns. The loop, ripple, stress, power and decide decks use the KLU solver (`doc/notes/sim-klu.md`), and the cal, offset and vddfirst decks keep the Sparse solver with its relative pivot threshold raised to 0.1 (`doc/notes/sim-newton-runaway.md`, `doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`). Each deck prints ngspice's `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums the elapsed time of each run by bench at the end of CI. The elapsed time is a run's CPU time when it has a core of its own.
+ngspice runs at reltol 1e-4 with gear integration. The cal, offset, vddfirst, loop, ripple, stress, power and decide decks cap the step at 10 ns and calcmp at 2 ns. The loop, ripple, stress, power and decide decks use the KLU solver (`doc/notes/sim-klu.md`), and the cal, offset and vddfirst decks keep the Sparse solver with its relative pivot threshold raised to 0.1 (`doc/notes/sim-newton-runaway.md`, `doc/notes/sim-pivot-threshold.md`). Every looser tolerance that we tried stopped once the loop was running (`doc/notes/sim-ffhot-bridge-gate.md`), and chgtol 1e-13 stopped most soak runs (`doc/notes/power-soak.md`). Each deck prints ngspice's `rusage`, and `python3 -m dogla.runtimes build/signoff/dogla` sums the elapsed time of each run by bench at the end of CI. The elapsed time is a run's CPU time when it has a core of its own.
 
 | bench | runs | run minutes, sum | longest run, minutes |
 | --- | --- | --- | --- |
-| loop | 3 | 192.4 | 65.2 |
-| offset | 8 | 121.8 | 22.4 |
-| ripple | 3 | 108.7 | 36.8 |
-| cal | 11 | 58.9 | 6.1 |
-| stress | 1 | 23.1 | 23.1 |
-| calcmp | 11 | 12.5 | 1.3 |
-| vddfirst | 3 | 11.0 | 3.9 |
-| decide, power | 6 | 16.5 | 2.9 |
-| nopower, noise, bias, OTA, replica, segments and driver benches | 24 | 5.0 | 0.5 |
-| planted faults (calcmp twice, power once) | 9 | 8.6 | 1.5 (the three power runs reached their 8-minute time-out and have no rusage line) |
-| all | 82 | 558.7 | |
+| loop | 3 | 205.8 | 69.8 |
+| offset | 8 | 134.6 | 18.6 |
+| ripple | 3 | 111.1 | 37.4 |
+| cal | 11 | 58.9 | 5.9 |
+| stress | 1 | 28.7 | 28.7 |
+| calcmp | 11 | 13.7 | 1.3 |
+| vddfirst | 3 | 11.0 | 3.7 |
+| decide, power | 6 | 17.0 | 3.0 |
+| nopower, noise, bias, OTA, replica, segments, driver and pvdd_ok benches | 38 | 5.7 | 0.5 |
+| planted faults (calcmp twice, power, pvdd_ok) | 12 | 9.4 | 1.3 |
+| all | 96 | 595.6 | |
 
-The figures come from the clean-clone run of 2fafbfc, in which the runs shared the 8 cores with up to ten other ngspice runs of scratch work for most of its first hour, so each elapsed time is longer than the run's CPU time. The dogla configuration took 100 minutes wall, of which the rows took 84 and the fault runs 16, most of it the three power runs of gate_drv_sense_swap, which reach their time-out. The loop runs set the wall time of the rows. Every run now ends, so the loop, ripple and offset runs cost more than in the run of d699937, where several of them stopped early (343 run-minutes and 69 minutes wall there). The running loop takes 1,240, 1,256 and 1,223 time points a PWM period at tt, ss_cold and ff_hot, against 413 to 429 a period in the search. Both the budget of 180 CPU-minutes and 30 minutes wall and the interim bound of 450 run-minutes and 90 minutes wall are missed, and `ci_budget` and `loop_points` stay in `signoff/pending`.
+The figures come from the clean-clone run of 721f10f, which had the machine's 8 cores to itself apart from one loop run of scratch work at nice 19. The dogla configuration took 94 minutes wall, of which the rows took 92 and the fault runs 2.4. The three loop runs started first and took 68 to 70 minutes each, but signoff started the stress run only after 63 minutes, behind the offset and cal runs, so the stress run set the wall time. The running loop takes 1,245, 1,259 and 1,226 time points a PWM period at tt, ss_cold and ff_hot, against 415 to 432 in the search, and the ripple, offset and stress runs take 1,215 to 1,351 (each bench prints `points_per_period` and `search_points_per_period`). The power path alone takes 884 to 915 a period in the power bench, and the step at its edges is held by the charge tolerance of the driver's small devices (`doc/notes/power-soak.md`). Both the budget of 180 CPU-minutes and 30 minutes wall and the interim bound of 450 run-minutes and 90 minutes wall are missed, and `ci_budget` and `loop_points` stay in `signoff/pending`.
 
-The clean-clone run of d1607d7, before the soak benches, the new gate driver and the power stage level, took 77 minutes wall and 492 run-minutes. The loop at tt took 65 minutes there and 47 minutes here.
+The clean-clone run of 2fafbfc, with the same circuits and benches but shared with up to ten scratch runs, took 100 minutes wall and 559 run-minutes, 16 minutes of the wall in the three power runs of the planted gate_drv fault, which reached their time-out. The soak decks now stop a run by its count of time points, and those runs end in 40 s each. The clean-clone run of d1607d7, before the soak benches, the new gate driver and the power stage level, took 77 minutes wall and 492 run-minutes.
 
 The savings come from the two-period trials (the search ends at 19.7 µs instead of 26.3), the input held quiet through the search, the ripple period of 50 µs in place of a Hann window of 100 µs (`doc/notes/ripple-window.md`), KLU in the running benches, and benches that end with their last measurement.
 

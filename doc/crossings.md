@@ -1,6 +1,6 @@
 # Supply, temperature and passive crossings
 
-The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The runs were made from the working tree of the branch `seeds` (commit bf264dc and later), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46. The ripple bench was not run at the crossings.
+The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The block benches were run from the working tree of the branch `seeds` (commit bf264dc and later), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46, and were not run again since. The loop at the supply crossings and the offset seeds were run again on a clean clone of 7b68518, whose circuits and benches are those of 2fafbfc (the gate driver with slow turn-on and the segmented resistors of finding 19). The ripple bench was not run at the crossings.
 
 | crossing | process | temp | VDD | PVDD | resistors and capacitors |
 | --- | --- | --- | --- | --- | --- |
@@ -38,16 +38,16 @@ Everything that these benches judge held at every crossing except the trim range
 
 `make crossing_loop` runs `signoff sim crossings/dogla.toml loop --corner ss_cold_hivdd,ff_hot_lowvdd --samples 0 --out build/crossings/loop -j 2`. The generated decks hold `.param pvdd=3.0` and `.param pvdd=3.6`, which set the PVDD source and the mid-rail source (pvdd/2) of `benches/whole_loop.inc`, and the mean PVDD over the running part of each run was 3.000 V and 3.599 V. `crossings/dogla.toml` sets `patience = 2`, so that the loop's 75-minute time-out becomes 150 minutes at the crossings.
 
-Both runs stopped on "timestep too small" with the loop running, before the 130 µs window (29 to 159 µs) ended, so neither gives skipped_pulses, gain_err_db or idd_ma.
+The run at ss_cold_hivdd ended and met every row of the loop bench. The run at ff_hot_lowvdd stopped on "timestep too small" with the loop running, before the 130 µs window (29 to 159 µs) ended, so it gives none of the window's figures.
 
-| crossing | search ended | stop | trouble reported by ngspice | out at the stop | run time |
-| --- | --- | --- | --- | --- | --- |
-| ss_cold_hivdd | 19.73 µs | 85.47 µs | node `xdut.xpower.gp` (bridge PMOS gate) | 3.00 V | 29.5 min |
-| ff_hot_lowvdd | 19.73 µs | 51.79 µs | `d.xdut.xpower.xesdhi1.diodevdd_4kv` (the pad diode from out to pvdd of the first ESD clamp) | 3.57 V | 15.0 min |
+| crossing | search ended | end or stop | skipped pulses | gain error | VDD current | loop delay, rising and falling | time points a PWM period, running (search) | run time |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold_hivdd | 19.74 µs | ended | 0 in 98 periods | -0.046 dB | 0.394 mA | 16.9, 13.6 ns | 1,273 (450) | 145.2 min |
+| ff_hot_lowvdd | 19.73 µs | stop at 85.52 µs, `d.xdut.xpower.xesdhi1.diodevdd_4kv` (the pad diode from out to pvdd of the first ESD clamp), out at 3.60 V | | | | | 1,194 up to the stop (406) | 35.6 min |
 
-The run times are ngspice's elapsed time from each deck's rusage. Stops at the bridge PMOS gate and in the ESD device from out to pvdd are among those already recorded for the running loop (`notes/hbridge-loop-stop-pmos-on.md`, `notes/power-soak.md`).
+The run times are ngspice's elapsed time from each deck's rusage. The run at ss_cold_hivdd shared the machine with a clean-clone CI for its last 79 minutes, at nice 19, so its elapsed time is far above its CPU time. The time points a PWM period were taken from each run's waves with `dogla.post.run_points`, since these runs predate the bench's own figure. The stop at ff_hot_lowvdd lies in the ESD device from out to pvdd, as most stops of the soak benches do (`notes/power-soak.md`). We applied the bench's own edge count to the waves written up to that stop, from 29 µs on, as a scratch reading and not a bench figure, and found no skipped pulse in the 41 periods up to it.
 
-We applied the bench's own edge count (`dogla.measure.hysteresis_rises` and `skipped_pulses`, as in `dogla.post.loop`) to the waves written up to each stop, from 29 µs on. This is a scratch reading and not a bench figure. It found no skipped pulse in the 42 periods up to the stop at ss_cold_hivdd and none in the 16 periods at ff_hot_lowvdd.
+On the netlist of e34cd46, before the slow turn-on of the driver, both runs had stopped, ss_cold_hivdd at 85.47 µs at the bridge PMOS gate and ff_hot_lowvdd at 51.79 µs in the same ESD diode, with no skipped pulse up to either stop.
 
 ## Offset over sixteen seeds at ss_cold
 
@@ -61,38 +61,43 @@ The tool also splits out - mid over the same window into three parts:
 
 The load offset is out - mid times 32/34.41, for the coil's 2.41 Ω in series. cmp_ct, integ2 and the low-pass with summing network B all act after the input of the first integrator, whose mean the loop holds at OTA1's offset, so their offsets are taken up inside the loop and do not reach the load.
 
-The new samples ran with `make seeds SEEDS_CORES=2` (`-j 2`) and CI's samples with `signoff sim signoff/dogla.toml offset --corner ss_cold --samples 8 --out build/seeds_ci -j 3`, both on the netlist of e34cd46. signoff failed the first of these runs on its two stops, and make then ended before the collection, which it now reaches. The table comes from `python3 -m dogla.seeds build/seeds_ci build/seeds`, run by hand. Seeds 2 to 8 repeat the figures of the clean-clone sign-off run in the README to the last digit, and seed 1 stops at the same 16.03 µs.
+CI's samples come from the clean-clone CI of 721f10f and the new ones from `signoff sim signoff/dogla.toml offset --corner ss_cold --samples 8 --seed 2 --out build/seeds -j 3` on the clean clone of 7b68518, both with the circuits of 2fafbfc. The table comes from `python3 -m dogla.seeds` over both run folders, run by hand. Seeds 1 to 8 repeat the figures of the clean-clone CI of 2fafbfc to the last digit.
 
 | seed | load offset | out - mid | replica | OTA1 | rest | run minutes |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | stop at 16.03 µs, trouble with diodevdd_mod-instance d.xdut.xpower.xesdhi1.diodevdd_4kv | | | | | 2.1 |
-| 2 | +0.04 mV | +0.05 mV | -1.48 mV | +3.68 mV | -2.16 mV | 12.8 |
-| 3 | -3.55 mV | -3.79 mV | -1.41 mV | -3.36 mV | +0.98 mV | 13.2 |
-| 4 | -3.92 mV | -4.20 mV | -1.40 mV | -2.46 mV | -0.34 mV | 13.1 |
-| 5 | -5.55 mV | -5.93 mV | -1.35 mV | -2.97 mV | -1.61 mV | 12.7 |
-| 6 | +1.87 mV | +2.04 mV | -1.45 mV | +3.62 mV | -0.13 mV | 12.9 |
-| 7 | +2.83 mV | +3.06 mV | -1.48 mV | +3.52 mV | +1.02 mV | 12.9 |
-| 8 | -5.20 mV | -5.56 mV | -1.57 mV | -4.56 mV | +0.57 mV | 12.5 |
-| 20001 | -5.13 mV | -5.47 mV | -1.38 mV | -3.75 mV | -0.34 mV | 13.9 |
-| 20002 | -6.01 mV | -6.42 mV | -1.47 mV | -5.20 mV | +0.25 mV | 13.0 |
-| 20003 | +8.19 mV | +8.79 mV | -1.47 mV | +5.54 mV | +4.73 mV | 13.3 |
-| 20004 | -5.90 mV | -6.32 mV | -1.46 mV | -4.41 mV | -0.45 mV | 12.7 |
-| 20005 | stop at 10.82 µs, trouble with diodevss_mod-instance d.xdut.xpower.xesdlo1.diodevss_4kv | | | | | 1.2 |
-| 20006 | stop at 23.19 µs, trouble with node "out" | | | | | 4.1 |
-| 20007 | -6.04 mV | -6.46 mV | -1.38 mV | -1.73 mV | -3.35 mV | 10.7 |
-| 20008 | -1.56 mV | -1.64 mV | -1.51 mV | -0.15 mV | +0.03 mV | 10.9 |
+| 1 | -4.54 mV | -4.85 mV | -1.66 mV | -4.18 mV | +0.99 mV | 18.0 |
+| 2 | -2.50 mV | -2.67 mV | -1.71 mV | -0.31 mV | -0.64 mV | 18.6 |
+| 3 | -6.24 mV | -6.67 mV | -1.62 mV | -4.22 mV | -0.83 mV | 18.0 |
+| 4 | -2.78 mV | -2.96 mV | -1.64 mV | -1.72 mV | +0.40 mV | 17.4 |
+| 5 | -2.54 mV | -2.70 mV | -1.58 mV | -2.57 mV | +1.44 mV | 15.4 |
+| 6 | +0.96 mV | +1.05 mV | -1.66 mV | +3.04 mV | -0.33 mV | 16.0 |
+| 7 | -9.25 mV | -9.90 mV | -1.70 mV | -7.02 mV | -1.17 mV | 15.6 |
+| 8 | -3.08 mV | -3.28 mV | -1.80 mV | +0.32 mV | -1.80 mV | 15.6 |
+| 20001 | -8.03 mV | -8.61 mV | -1.59 mV | -4.92 mV | -2.10 mV | 17.5 |
+| 20002 | -2.36 mV | -2.52 mV | -1.70 mV | -0.03 mV | -0.78 mV | 17.9 |
+| 20003 | -7.19 mV | -7.69 mV | -1.70 mV | -5.47 mV | -0.53 mV | 17.2 |
+| 20004 | stop at 20.51 µs, trouble with node "pvdd" | | | | | 4.8 |
+| 20005 | stop at 27.15 µs, trouble with node "out" | | | | | 8.8 |
+| 20006 | -4.49 mV | -4.78 mV | -1.62 mV | -1.54 mV | -1.61 mV | 18.4 |
+| 20007 | -13.57 mV | -14.54 mV | -1.62 mV | -11.57 mV | -1.36 mV | 18.1 |
+| 20008 | -0.26 mV | -0.27 mV | -1.74 mV | +0.78 mV | +0.69 mV | 18.0 |
 
-The worst of the 13 samples that ended is +8.19 mV (seed 20003), inside the goal of ±12 mV. Three samples stopped on "timestep too small", so the goal is not judged over all 16, and `dogla.seeds` exits non-zero for that reason. Seed 1 and seed 20005 stopped in the search, in the ESD devices at out while out rested at 1.50 V with both bridge devices off, and seed 20006 stopped 3.5 µs after the hand-over to the loop, with the trouble reported at out.
+The worst of the 14 samples that ended is -13.57 mV (seed 20007), inside the row's ±15 mV but beyond the goal of ±12 mV, and `dogla.seeds` exits non-zero. Two samples stopped on "timestep too small", seed 20004 0.8 µs after the hand-over to the loop and seed 20005 7.4 µs after it.
 
-No sample lies beyond 12 mV, so no cause search was needed. The largest offset, +8.19 mV in seed 20003, has two parts of the same sign: OTA1's input offset (+5.5 mV at out) and the rest (+4.7 mV), where the resistor mismatch of summing network A appears. The replica gives -1.35 to -1.57 mV in every sample.
+The cause of seed 20007 is OTA1's input offset. Its part at out is -11.57 mV of the -14.54 mV, which the noise gain of 5.8 makes from about 2.0 mV at OTA1's input, 2.8 times the σ of 0.7 mV that finding 25 gives for the present input pair. The replica (-1.62 mV) and the rest (-1.36 mV) are ordinary. Finding 25's larger input pair, for σ(Vos) of 0.35 mV or less, halves the OTA1 part, which would bring this sample to about -8.2 mV at the load.
+
+The same seed numbers drew other values on the netlist of e34cd46: the OTA1 part of seed 7 was +3.52 mV there and is -7.02 mV here, which no change of the driver can cause. We take this to come from the longer device list since then (the segmented resistors), which changes the order of the draws, and did not trace it further. On that netlist the worst of 13 samples was +8.19 mV (seed 20003), and seeds 1, 20005 and 20006 stopped.
 
 ## Run times
 
 | runs | runs, stopped | run minutes, sum | longest run, minutes |
 | --- | --- | --- | --- |
 | block benches at the four crossings | 40, 0 | 26.5 | 5.1 (cal) |
-| loop at the two supply crossings | 2, 2 | 44.5 | 29.5 (ss_cold_hivdd, stopped) |
-| offset, seeds 20001 to 20008 | 8, 2 | 79.8 | 13.9 |
-| offset, seeds 1 to 8 | 8, 1 | 92.3 | 13.2 |
+| loop at the two supply crossings, netlist of 2fafbfc | 2, 1 | 180.8 | 145.2 (ss_cold_hivdd, ended, with a CI beside it for its last 79 minutes) |
+| offset, seeds 20001 to 20008, netlist of 2fafbfc | 8, 2 | 120.7 | 18.4 |
+| offset, seeds 1 to 8, clean-clone CI of 721f10f | 8, 0 | 134.6 | 18.6 |
+| loop at the two supply crossings, netlist of e34cd46 | 2, 2 | 44.5 | 29.5 (ss_cold_hivdd, stopped) |
+| offset, seeds 20001 to 20008, netlist of e34cd46 | 8, 2 | 79.8 | 13.9 |
+| offset, seeds 1 to 8, netlist of e34cd46 | 8, 1 | 92.3 | 13.2 |
 
-The runs shared the machine's 8 cores with other work, at most three of them at a time, so the elapsed times can be somewhat above the CPU time.
+The runs of the netlist of e34cd46 shared the machine's 8 cores with other work, at most three of them at a time. Those of the netlist of 2fafbfc shared it with other scratch runs before the CI started, at times more runs than cores. The elapsed times can therefore be somewhat above the CPU time.

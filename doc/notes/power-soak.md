@@ -47,7 +47,7 @@ None of the five changes brings the stop rate to zero. The overlap fix is kept f
 
 The place that ngspice names changes with every change, because it is only the first device whose convergence test fails. A probe of the Newton iterates at two stops (`sim-newton-divergence.md`) shows the cause: a step of several nanoseconds across a flip of the output level shifter, in which the iterates leave the rails by up to megavolts on PSP nodes and turn to NaN, and ngspice restarts every shorter step from the NaN. The waveform up to the stop stays within the rails. The stop rate is therefore a property of the simulator on this circuit, and `soak_rate` in `signoff/pending` starts with "tool:". CI keeps seed 1 of both benches as the own check that stands in.
 
-The running loop takes 1,223 to 1,256 time points a PWM period in the clean-clone run of 2fafbfc, and the power bench 884 to 915. The looser tolerances that would bring the loop to 700 a period were not tried again, because the soak rate is not zero at the landed settings (`loop_points` in `signoff/pending`).
+The running loop takes 1,245, 1,259 and 1,226 time points a PWM period at tt, ss_cold and ff_hot in the clean-clone run of 721f10f, and the power bench 884 to 915. reltol and the step control were not loosened again, because the soak rate is not zero at the landed settings, and chgtol 1e-13 raised it (below). `loop_points` in `signoff/pending` stays open.
 
 ## Where the time points go
 
