@@ -39,7 +39,7 @@ Time points came to 930 to 1,020 a PWM period in `power` and about 450 a decisio
 
 The rows of the slow turn-on were run with `signoff sim soak/dogla.toml` on the working tree of 2fafbfc beside two clean-clone CI runs, so many runs reached the bench's time-out. Those were run again with ngspice alone on their run folders at nice 19. The seeds still missing from that record (power seeds 4 and 5 at every corner, power seed 3 and decide seed 2 at ss_cold) were run later with `signoff sim soak/dogla.toml` on a clean clone of 7b68518, whose circuits and benches are those of 2fafbfc, four runs at a time beside two loop runs. All of them ended except power seed 3 at ss_cold. The shortest gate gap over the runs that ended is 0.28 ns (power seed 2 at ss_cold), with no overlap.
 
-The rows at chgtol 1e-13 are described below. Stops without a named place lie in the ESD diode from `out` to pvdd. Seeds 5 of both benches and seed 4 at ff_hot were not run, because the record had already settled the question.
+The rows at chgtol 1e-13 were run with `signoff sim soak/dogla.toml` on a scratch copy of 7b68518 with the power deck and its post of 8e2a92b, whose `[spice] options` held `chgtol=1e-13`, three runs at a time, and they are described below. Stops without a named place lie in the ESD diode from `out` to pvdd. Seeds 5 of both benches and seed 4 at ff_hot were not run, because the record had already settled the question.
 
 ## What the record shows
 
@@ -51,7 +51,7 @@ The running loop takes 1,245, 1,259 and 1,226 time points a PWM period at tt, ss
 
 ## Where the time points go
 
-A scratch rerun of the power deck of seed 1 at tt to 25 µs, with the inner nodes of the driver saved, put 440 time points into the 15 ns after each input edge and 68,000 of the 91,700 points of the whole run into the 10 ns after one. After a rising input, the level shifter flips at 0.6 ns, gn falls at 1.8 ns, `out` is carried up by the coil current at 2.5 ns, and gp falls at 8.5 ns once the sense delay has passed; the points cluster around each of these, at steps of 15 to 30 ps. The same 25 µs deck, changed one thing at a time, took these time points:
+In a `signoff sim` run of the power bench, seed 1 at tt (schematic, with the time-point budget), 68,000 of the 91,700 time points fall into the 10 ns after an input edge. A scratch rerun of that run's deck to 25 µs, with the inner nodes of the driver saved, put 440 points into the 15 ns after each input edge. After a rising input, the level shifter flips at 0.6 ns, gn falls at 1.8 ns, `out` is carried up by the coil current at 2.5 ns, and gp falls at 8.5 ns once the sense delay has passed; the points cluster around each of these, at steps of 15 to 30 ps. The same 25 µs deck, changed one thing at a time, took these time points:
 
 | change | time points | against the deck as built |
 | --- | --- | --- |
