@@ -202,7 +202,7 @@ This review read the netlists, benches, logic and notes of the corner work again
      - Shorter runs (trials of two periods, a quiet input during the search, one ripple period after an average over a carrier period), KLU, and reltol 1e-3 for the running benches once their stops are gone.
      - Built: the two-period trials (about 17 µs from reset to the end of the search), ``pwm_in`` gated by ``en`` ahead of the input level shifter, the ripple bench's average of the load current over one carrier period and its 20 kHz component over exactly one ripple period, KLU as the solver of the loop, ripple and stress decks (the search decks keep the Sparse solver with its pivot threshold, ``doc/notes/sim-klu.md``), and benches that end soon after their last measurement. Open: reltol 1e-3 for the running benches, whose running loop still stops, and a run-time table within 180 CPU-minutes (ci_budget in ``signoff/pending``).
    * - 21
-     - The ramp runs OTA1 at a noise gain of 4.82 and a summing level of about 0.756 V whatever PVDD is, while the loop runs it at 5.82 and 0.26·PVDD (0.773 to 0.928 V). Fixed corrections (-1.5 % on the threshold, three and five extra units in integ2 and lpf) close the gap at the three corners only. At VDD 1.08 V with PVDD 3.6 V (crossing ff_hot_lowvdd) τ2 and τ3 sat 4.73 % and 6.87 % below τ1 at a fixed code, and τ after the search at -3.50 %.
+     - The ramp runs OTA1 at a noise gain of 4.82 and a summing level of about 0.756 V whatever PVDD is, while the loop runs it at 5.82 and 0.26·PVDD (0.773 to 0.928 V). Fixed corrections (-1.5 % on the threshold, three and five extra units in integ2 and lpf) close the gap at the three corners only. At VDD 1.08 V with PVDD 3.6 V (crossing ff_hot_lowvdd) τ2 and τ3 sat 4.73 % and 6.87 % below τ1 at a fixed code. The figure of τ after the search is withdrawn: the cal fit read τ1 low.
      - serious
      - The ramp runs OTA1 as the loop does, at the running noise gain (three unit calibration branches per side) and with a summing level that follows PVDD. The threshold correction is then derived again or dropped. The extra units stay (finding 34).
      - Open. sum_net has two unit calibration branches per side, Rcm's foot goes to vdd during calibration, and the threshold divider keeps its -1.5 %. Missing are the noise gain and summing level of ramp and loop printed by the cal bench, and tau_mc at VDD 1.08 V with PVDD 3.6 V. The cal bench at that crossing is recorded in ``doc/crossings.md``.

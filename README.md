@@ -42,7 +42,7 @@ The top level `dogla` has these ports.
 | --- | --- | --- |
 | pwm_in | in | 768 kHz PWM at VDD level |
 | clk | in | 768 kHz clock of the search |
-| rst_n | in | reset of the search, low active |
+| rst_n | in | reset of the search, low active; hold low until VDD has settled |
 | vref | in | 0.6 V reference of the search |
 | mid | in | mid-rail return of the receiver |
 | out | out | half-bridge output to the coil |
@@ -64,12 +64,12 @@ The figures below come from `.ci/run` of commit 721f10f on a clean clone (`signo
 | loop delay | comparator input crossing to `out` at half of pvdd, rising and falling, reported | | 14.8, 12.8 ns | 17.8, 15.0 ns | 13.0, 11.4 ns |
 | loop_points | time points a PWM period with the loop running (in the search) | 700 | 1,245 (432) | 1,259 (415) | 1,226 (428) |
 | psrr | 20 kHz ripple rejection, zero input | 26 dB | 37.75 dB | 32.67 dB | 38.34 dB |
-| tau | worst time-constant error after the search | ±4 % | -1.41 % (code 14) | -2.11 % (code 4) | +0.41 % (code 28) |
-| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -3.01 to +0.95 % (code 4 or 5) | |
+| tau | worst time-constant error after the search | ±4 % | withdrawn, the cal fit read τ1 low (code 14) | withdrawn (code 4) | withdrawn (code 28) |
+| tau_mc | the same over 8 samples at ss_cold | ±4 % | | withdrawn, the cal fit read τ1 low (code 4 or 5) | |
 | tau_uncal | error at the middle code | reported | +3.9 % | +20.5 % | -14.9 % |
 | cal_code_margin | distance of the code to the nearer end | 3 codes | 14 | 4 | 3 |
 | offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -9.25 to +0.96 mV | |
-| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core | 60 dB, 45°, 45° | 86.3 dB, 69.0°, 55.1° | 88.3 dB, 73.5°, 60.8° | 80.3 dB, 66.6°, 51.3° |
+| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core, ideal 5 µA bias in place of the bias cell | 60 dB, 45°, 45° | 86.3 dB, 69.0°, 55.1° | 88.3 dB, 73.5°, 60.8° | 80.3 dB, 66.6°, 51.3° |
 | ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 72.4°, 63.0° | 78.4°, 68.5° | 67.8°, 58.9° |
 | ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.1°, 71.8° | 78.8°, 78.4° | 76.0°, 63.2° |
 | calcmp_decisions | wrong calibration-comparator decisions, nominal | 0 | 0 | 0 | 0 |
@@ -95,7 +95,7 @@ The crossings of supply, temperature and passives are recorded in `doc/crossings
 
 ### The drawn core
 
-`signoff run signoff/int1_core.toml` ends in SIGNOFF PASS in the clean-clone run of 721f10f, with DRC, LVS, extraction, its two rows and its planted fault passing. The figures of the core as recorded on commit 2edea1d: zero DRC errors, LVS matched on 231 devices and 14 ports, 3473 fF of extracted wiring capacitance, and an open-loop gain of 80.3 to 88.3 dB over the three corners on the extracted core (`core_ac`). Each cap_trim side now holds 41 fixed units in the same common-centroid array, and the cell stays 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
+`signoff run signoff/int1_core.toml` ends in SIGNOFF PASS in the clean-clone run of 721f10f, with DRC, LVS, extraction, its two rows and its planted fault passing. The figures of the core as recorded on commit 2edea1d: zero DRC errors, LVS matched on 231 devices and 14 ports, 3473 fF of extracted wiring capacitance, and an open-loop gain of 80.3 to 88.3 dB over the three corners on the extracted core (`core_ac`, with an ideal 5 µA bias in place of the bias cell, which gives more current at ff and 85 °C and a lower gain). Each cap_trim side now holds 41 fixed units in the same common-centroid array, and the cell stays 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
 
 ## Run times
 

@@ -16,10 +16,10 @@ These come from `make crossing_benches CROSSING_CORES=1`, which is `signoff sim 
 | figure | ss_cold_hivdd | ff_hot_lowvdd | ss_cold_fastpassives | ff_hot_slowpassives |
 | --- | --- | --- | --- | --- |
 | cal: code, distance to the nearer end | 5, 5 | 28, 3 | 29, 2 | 4, 4 |
-| cal: tau_err_pct after the search | +2.90 % | +2.66 % | +0.47 % | -0.98 % |
+| cal: tau_err_pct after the search | withdrawn, the cal fit read τ1 low | withdrawn | withdrawn | withdrawn |
 | cal: tau_uncal_err_pct | +21.4 % | -14.2 % | -15.1 % | +24.3 % |
 | cal: fixed_tau2_gap_pct, fixed_tau3_gap_pct | -1.38 %, +2.29 % | -4.92 %, -6.88 % | -1.93 %, -0.67 % | +1.13 %, -2.65 % |
-| ota1_ac: gain, pm, cm_pm (extracted core) | 91.3 dB, 74.1°, 59.8° | 70.2 dB, 72.8°, 51.5° | 87.5 dB, 65.6°, 52.2° | 81.5 dB, 72.5°, 58.6° |
+| ota1_ac: gain, pm, cm_pm (extracted core, ideal 5 µA bias in place of the bias cell) | 91.3 dB, 74.1°, 59.8° | 70.2 dB, 72.8°, 51.5° | 87.5 dB, 65.6°, 52.2° | 81.5 dB, 72.5°, 58.6° |
 | ota2_ac: pm, cm_pm | 79.2°, 68.1° | 67.7°, 59.2° | 69.2°, 60.2° | 75.2°, 66.0° |
 | ota3_ac: k2, tau3_us, pm, cm_pm | 0.973, 4.04, 77.9°, 78.4° | 0.967, 2.75, 77.9°, 60.9° | 0.968, 2.71, 77.2°, 65.7° | 0.974, 4.11, 78.4°, 73.0° |
 | bias: startup_us, ib_ua | 1.65, 3.85 | -0.20, 6.92 | 0.09, 4.34 | 1.38, 5.91 |
@@ -32,7 +32,7 @@ These come from `make crossing_benches CROSSING_CORES=1`, which is `signoff sim 
 
 A negative startup_us at ff_hot_lowvdd means that the reference reached 95 % of its current before VDD crossed 1.0 V on its ramp to 1.08 V.
 
-Everything that these benches judge held at every crossing except the trim range. The search at ss_cold_fastpassives (ss devices, bcs passives) ended at code 29, two codes from the top, against the three of the cal_code_margin row. This is the code that the earlier runs with 40 units predicted (`notes/trim-range-ss-cold.md`), and it stays under trim_range in `signoff/pending`. The runs before this one, with 42 fixed units in cap_trim, gave codes 3, 26, 27 and 2 at the four crossings.
+Everything that these benches judge held at every crossing except the trim range and the time constant at ff_hot_lowvdd, where τ1 after the search lies beyond the ±4 % of the tau row. The search at ss_cold_fastpassives (ss devices, bcs passives) ended at code 29, two codes from the top, against the three of the cal_code_margin row. This is the code that the earlier runs with 40 units predicted (`notes/trim-range-ss-cold.md`), and it stays under trim_range in `signoff/pending`. The runs before this one, with 42 fixed units in cap_trim, gave codes 3, 26, 27 and 2 at the four crossings.
 
 ## Whole loop at the supply crossings
 

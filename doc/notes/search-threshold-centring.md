@@ -1,14 +1,6 @@
 # Time constants after the search sat below the target at every corner
 
-After the search, every time constant came out short of the target 1/(2π·50 kHz) = 3.183 µs at all three corners, and the worst at ss_cold lay just past the ±4 % of the tau row. The figures below are from the cal bench with the 10 ns maximum step of `sim-newton-runaway.md` (`signoff sim`, schematic, extracted int1_core).
-
-| corner | code | τ1 | τ2 | τ3 |
-| --- | --- | --- | --- | --- |
-| tt | 15 | -1.38 % | -1.36 % | -1.41 % |
-| ss_cold | 4 | -2.65 % | -4.05 % | -3.12 % |
-| ff_hot | 28 | -1.96 % | -0.93 % | -1.57 % |
-
-Over the nominal run and the eight samples at ss_cold, τ1 ended between -2.65 and -0.34 %, one LSB of 2.3 % wide, and the worst of the three stages between -4.05 and -1.49 %.
+After the search, the cal bench's fit put every time constant short of the target 1/(2π·50 kHz) = 3.183 µs at all three corners, and the worst at ss_cold just past the ±4 % of the tau row. The runs were the cal bench with the 10 ns maximum step of `sim-newton-runaway.md` (`signoff sim`, schematic, extracted int1_core), and the searches ended at codes 15 at tt, 4 at ss_cold and 28 at ff_hot. The time-constant figures of these runs are withdrawn: the cal fit read τ1 low.
 
 ## Cause
 
@@ -24,12 +16,6 @@ Together they put the worst stage 1.5 to 4 % below the target at ss_cold.
 - The divider now sets tp - tn to 0.7989 of vref instead of 0.8107, 1.5 % lower, so the window of τ1 moves up by 1.5 %. XRta grows from 148 to 177 µm and XRtb shrinks from 1995 to 1966 µm, which keeps the total and with it tn.
 - The higher window would have moved every code up by one, to 29 at ff_hot, two codes from the top. cap_trim therefore takes one fixed unit more (41, 7.0 pF), which brings the codes back to where they were. The drawn core takes the unit in the same common-centroid array, at the same cell size.
 
-| corner | code | τ1 | τ2 | τ3 |
-| --- | --- | --- | --- | --- |
-| tt | 15 | +0.21 % | +0.33 % | +0.08 % |
-| ss_cold | 4 | -0.73 % | -2.04 % | -1.30 % |
-| ff_hot | 28 | -0.65 % | +0.45 % | -0.34 % |
-
-In a run of the eight ss_cold samples the worst stage lies between -2.89 and +1.37 % (samples 1 to 8: -1.00, -1.49, -1.20, -1.76, +1.37, -1.23, -2.89 and -1.84 %), at codes 4 and 5, against -3.94 to -1.49 % before.
+The searches then ended at codes 15, 4 and 28, and at codes 4 and 5 over the eight ss_cold samples. The time-constant figures of these runs are withdrawn: the cal fit read τ1 low, so the shift of -1.5 % rests on figures that are not valid.
 
 `signoff run signoff/int1_core.toml` on the drawn core with 41 units ends in SIGNOFF PASS (DRC, LVS, extraction and core_ac).
