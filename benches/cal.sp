@@ -17,14 +17,18 @@ Cpvdd pvdd 0 1u
 
 * SUMMING-NETWORK SOURCES
 * x, xb and out rest at pvdd/2, the mean they have at zero input. Once the search has
-* handed over, mid is stepped up and then down by 40 mV, a known differential error
-* that drives all three stages of both filters at once.
+* handed over and the summing nodes have settled to their running level, x and out carry
+* a differential error of two tones, 40 mV at 50 kHz and 40 mV at 100 kHz, half on each.
+* It drives all three stages of both filters at once.
 Vhalf half_src 0 pwl(0 0 2u {pvdd/2})
-Rx half_src x 100
+Vxlow xlow half_src sin(0 0.02 50k 22u)
+Vxhigh xhigh xlow sin(0 0.02 100k 22u)
+Voutlow outlow half_src sin(0 -0.02 50k 22u)
+Vouthigh outhigh outlow sin(0 -0.02 100k 22u)
+Rx xhigh x 100
 Rxb half_src xb 100
-Rout half_src out 100
-Vmid mid_src half_src pwl(0 0 21u 0 21.01u 0.04 25u 0.04 25.01u -0.04)
-Rmid mid_src mid 0.1
+Rout outhigh out 100
+Rmid half_src mid 0.1
 
 * INPUTS
 Vclk clk_src 0 pulse(0 {vdd} 0.2u 1n 1n 650.04n 1.302083u)
@@ -63,24 +67,18 @@ Xflpf fspb fsnb fv3p fv3n fvcm fib3 frst 0 0 0 0 vdd vdd 0 lpf
 Cfw1p fv1p 0 10f   ; estimated wire load, as in loop_filter
 Cfw1n fv1n 0 10f
 
-* SUMMING UNIT PROBE
-* One more unit takes the step on mid into a source at the summing level, so its current
-* gives the lag with which the step reaches the summing nodes.
-Xprobe mid probe 0 sum_resistor
-Vprobe probe 0 0.8
-
 .save v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n)
 + v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 + v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa)
-+ v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit) i(vprobe)
++ v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit)
 * The step is capped at 10 ns for the decisions of the search (doc/notes/sim-newton-runaway.md).
-.tran 20n 29u 0 10n
+.tran 20n 43u 0 10n
 
 .control
 run
 rusage everything
 rusage totiter
-wrdata cal.txt v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0) v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa) v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit) i(vprobe)
+wrdata cal.txt v(x) v(out) v(mid) v(half_src) v(vref) v(cal_done) v(xdut.drive) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(xdut.spa) v(xdut.sna) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0) v(xdut.xsuma.fcp1) v(xdut.xsuma.fcn1) v(fmid) v(xfsuma.fmp) v(fspa) v(fv1p) v(fv1n) v(fv2p) v(fv2n) v(fv3p) v(fv3n) v(cal_limit)
 .endc
 .end

@@ -358,31 +358,6 @@ def half_time(time, values, start, settle):
     return passes[0]
 
 
-def mean_lag(time, reference, response, start, stop):
-    """Mean lag of response behind reference over one step, both scaled to run from 0 at start to 1 at stop.
-
-    This is the area between the two scaled steps, which for a pure delay is the delay itself.
-    Both must have settled by stop.
-    """
-    time = np.asarray(time, dtype=float)
-    scaled = []
-    for name, values in (("reference", reference), ("response", response)):
-        values = np.asarray(values, dtype=float)
-        if values.size != time.size or not np.all(np.isfinite(values)):
-            raise MeasureError(f"lag needs a finite {name} of {time.size} points")
-        window(time, values, start, stop)
-        base, final = np.interp(start, time, values), np.interp(stop, time, values)
-        if abs(final - base) <= 1e-9 * max(abs(final), abs(base)):
-            raise MeasureError(f"the {name} makes no step between {start:g} and {stop:g} s")
-        scaled.append((values - base) / (final - base))
-    return (mean(time, scaled[0], start, stop) - mean(time, scaled[1], start, stop)) * (stop - start)
-
-
-def delayed(time, values, lag):
-    """values(t - lag) on the same time points, held at its first value before the record."""
-    return np.interp(np.asarray(time) - lag, time, values)
-
-
 def fewest_within(figures, reference, tolerance):
     """Smallest key whose figure lies within tolerance (a fraction) of the figure at reference."""
     if reference not in figures:
@@ -406,22 +381,55 @@ def percent_error(value, target):
     return 100.0 * (value / target - 1.0)
 
 
-def integral_fit(time, values, inputs, start, stop, points=1 << 14):
-    """Gains a_k of values(t) = sum a_k * integral of inputs_k + b (t - start) + c, fitted over the window.
+# TONES
 
-    The free slope and constant take up offsets and a baseline that is still moving, so a
-    stage can be fitted while it settles from reset.
+def tone_phasors(time, values, frequencies, start, stop, order=2, decay=None, points=1 << 14):
+    """Complex amplitudes of values at each frequency, fitted with a polynomial drift of that order.
+
+    decay adds a transient exp(-(t - start)/decay) to the fit. The result is the phasor
+    a - jb of a cos + b sin, so that a ratio of two phasors is the transfer between them.
     """
     grid, samples = uniform(time, values, start, stop, points)
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("tone fit on values that are not finite")
+    span = (grid - start) / (stop - start)
     columns = []
-    for signal in inputs:
-        sampled = np.interp(grid, time, signal)
-        columns.append(np.concatenate([[0.0], np.cumsum((sampled[1:] + sampled[:-1]) / 2 * np.diff(grid))]))
-    columns += [grid - start, np.ones_like(grid)]
+    for frequency in frequencies:
+        columns += [np.cos(2 * math.pi * frequency * grid), np.sin(2 * math.pi * frequency * grid)]
+    columns += [span ** k for k in range(order + 1)]
+    if decay is not None:
+        columns.append(np.exp(-(grid - start) / decay))
     matrix = np.array(columns).T
-    if not np.all(np.isfinite(matrix)) or not np.all(np.isfinite(samples)):
-        raise MeasureError("integral fit on values that are not finite")
-    solution, _, rank, _ = np.linalg.lstsq(matrix, samples, rcond=None)
+    solution, residual, rank, _ = np.linalg.lstsq(matrix, samples, rcond=None)
     if rank < matrix.shape[1]:
-        raise MeasureError(f"integral fit is degenerate: rank {rank} of {matrix.shape[1]}")
-    return solution[:len(inputs)]
+        raise MeasureError(f"tone fit is degenerate: rank {rank} of {matrix.shape[1]}")
+    fitted = matrix @ solution
+    phasors = [complex(solution[2 * k], -solution[2 * k + 1]) for k in range(len(frequencies))]
+    return phasors, float(np.sqrt(np.mean((samples - fitted) ** 2)))
+
+
+def integrator_tau(frequency, gain):
+    """Time constant of an integrator whose gain at frequency is gain: 1/(2 pi f |gain|)."""
+    if not abs(gain) > 0:
+        raise MeasureError(f"integrator gain {gain} at {frequency:g} Hz")
+    return 1 / (2 * math.pi * frequency * abs(gain))
+
+
+def low_pass(frequencies, gains):
+    """DC gain and 3 dB time constant of a low-pass stage from its gain at two frequencies.
+
+    The stage is taken as k/(1 + s tau1 + s^2 q), whose |gain|^-2 is (1 + w^2 (tau1^2 - 2q) + w^4 q^2)/k^2.
+    Below a tenth of 1/sqrt(q) the last term is under 0.1 % and is left out, and the square
+    root of tau1^2 - 2q is then the time constant of the 3 dB frequency to first order in q.
+    """
+    (f1, f2), (g1, g2) = frequencies, gains
+    w1, w2 = 2 * math.pi * f1, 2 * math.pi * f2
+    if not (0 < w1 < w2) or not (abs(g1) > 0 and abs(g2) > 0):
+        raise MeasureError(f"a low-pass stage needs two rising frequencies and gains: {frequencies}, {gains}")
+    m1, m2 = abs(g1) ** -2, abs(g2) ** -2
+    inverse_square = (m1 * w2 ** 2 - m2 * w1 ** 2) / (w2 ** 2 - w1 ** 2)
+    slope = (m2 - m1) / (w2 ** 2 - w1 ** 2)
+    if inverse_square <= 0 or slope <= 0:
+        raise MeasureError(f"gains {abs(g1):g} and {abs(g2):g} do not fall as a low-pass stage's")
+    return 1 / math.sqrt(inverse_square), math.sqrt(slope / inverse_square)
+

@@ -127,27 +127,46 @@ CODE_TOP = 31
 FIXED_NAMES = ["fcp1", "fcn1", "fmid", "fmp", "fspa", "fv1p", "fv1n", "fv2p", "fv2n", "fv3p", "fv3n"]
 
 
-def stage_fit(time, v, error, start, stop):
-    """Time constants and K2 of one filter from the step on mid, each stage fitted on its own."""
+TONES = (50e3, 100e3)
+TONE_START = 22e-6
+TONE_WINDOW = (25e-6, 43e-6)
+LOW_PASS_DECAYS = np.linspace(2e-6, 5e-6, 31)
+
+
+def stage_tones(time, v, error):
+    """Time constants and K2 of one filter from its gains at the two tones of the error.
+
+    The integrators are read at the first tone, where their gain is near one, so that
+    1/(2 pi f |gain|) is their unity-gain time constant. The low-pass stage starts a
+    transient of its own time constant with the tones, and the fit takes the decay that
+    leaves the smallest residual.
+    """
+    start, stop = TONE_WINDOW
     v1 = v["v1p"] - v["v1n"]
     v2 = v["v2p"] - v["v2n"]
     v3 = v["v3p"] - v["v3n"]
-    (gain1,) = measure.integral_fit(time, v1, [error], start, stop)
-    (gain2,) = measure.integral_fit(time, v2, [v1], start, stop)
-    drive3, leak3 = measure.integral_fit(time, v3, [error, v3], start, stop)
-    if gain1 <= 0 or gain2 <= 0 or leak3 >= 0:
-        raise measure.MeasureError(f"integrator fits of the wrong sign: {gain1:g}, {gain2:g}, {leak3:g}")
-    tau3 = -1 / leak3
-    return 1 / gain1, 1 / gain2, tau3, drive3 * tau3
+    # drift: an offset ramps v1 and bends v2, and leaves v3 still
+    e, _ = measure.tone_phasors(time, error, TONES, start, stop, order=1)
+    p1, _ = measure.tone_phasors(time, v1, TONES, start, stop, order=1)
+    p2, _ = measure.tone_phasors(time, v2, TONES, start, stop, order=2)
+    residual = lambda decay: measure.tone_phasors(time, v3, TONES, start, stop, order=1, decay=decay)[1]
+    coarse = min(LOW_PASS_DECAYS, key=residual)
+    step = LOW_PASS_DECAYS[1] - LOW_PASS_DECAYS[0]
+    best = min(np.linspace(coarse - step, coarse + step, 21), key=residual)
+    p3, _ = measure.tone_phasors(time, v3, TONES, start, stop, order=1, decay=best)
+    if abs(e[0]) < 1e-3 or abs(e[1]) < 1e-3:
+        raise measure.MeasureError(f"the error carries {abs(e[0]):g} V and {abs(e[1]):g} V of its two tones")
+    tau1 = measure.integrator_tau(TONES[0], p1[0] / e[0])
+    tau2 = measure.integrator_tau(TONES[0], p2[0] / p1[0])
+    k2, tau3 = measure.low_pass(TONES, [p3[0] / e[0], p3[1] / e[1]])
+    return tau1, tau2, tau3, k2
 
 
 def cal(folder, vdd):
-    time, v = measure.load_wrdata(folder / "cal.txt", CAL_NAMES + FIXED_NAMES + ["limit", "probe"])
-    step_up = 21e-6
-    start, stop = step_up - 0.5e-6, time[-1]
-    calibrated(time, v, vdd, step_up - 1e-6)
-    if stop < step_up + 7.5e-6:
-        raise measure.MeasureError(f"the run ends at {stop:g} s, before both steps are over")
+    time, v = measure.load_wrdata(folder / "cal.txt", CAL_NAMES + FIXED_NAMES + ["limit"])
+    calibrated(time, v, vdd, TONE_START - 2e-6)
+    if time[-1] < TONE_WINDOW[1]:
+        raise measure.MeasureError(f"the run ends at {time[-1]:g} s, before the tones are over")
 
     code = 0
     for k, name in enumerate(["c0", "c1", "c2", "c3", "c4"]):
@@ -176,25 +195,19 @@ def cal(folder, vdd):
     at = lambda name: np.interp(middle, time, v[name])
     cal_switch = max((at("fcp1") - at("spa")) / (at("vref") - at("fcp1")), (at("sna") - at("fcn1")) / at("fcn1"))
 
-    # both filters from the step on mid
-    # The step reaches the summing nodes through the distributed strip of a unit resistor, tens of
-    # ns late. The fits have no delay term and turned that lag into a tau3 about 5 % long at tt,
-    # so they take the error as delayed by the mean lag of a probe unit on the same step.
-    lag = measure.mean_lag(time, v["mid"], v["probe"], step_up - 0.2e-6, step_up + 1.5e-6)
-    if not -1e-9 < lag < 0.5e-6:
-        raise measure.MeasureError(f"the summing unit lags the step on mid by {lag:g} s")
-    error = measure.delayed(time, v["mid"] - v["half"], lag)
-    tau1, tau2, tau3, k2 = stage_fit(time, v, error, start, stop)
+    # both filters from the tones on x and out
+    error = v["x"] - v["out"]
+    tau1, tau2, tau3, k2 = stage_tones(time, v, error)
     fixed = {"v1p": v["fv1p"], "v1n": v["fv1n"], "v2p": v["fv2p"], "v2n": v["fv2n"], "v3p": v["fv3p"], "v3n": v["fv3n"]}
-    fixed_error = measure.delayed(time, v["fmid"] - v["half"], lag)
-    fixed_tau1, fixed_tau2, fixed_tau3, fixed_k2 = stage_fit(time, fixed, fixed_error, start, stop)
+    fixed_tau1, fixed_tau2, fixed_tau3, fixed_k2 = stage_tones(time, fixed, error)
 
-    # T-switch of the mid input of the second filter, at rest before the step
-    current = measure.mean(time, (v["mid"] - v["fmid"]) / 10.0, start, step_up - 0.05e-6)
+    # T-switch of the mid input of the second filter, at rest before the tones
+    rest = TONE_START - 1e-6, TONE_START - 0.05e-6
+    current = measure.mean(time, (v["mid"] - v["fmid"]) / 10.0, *rest)
     if current <= 0:
         raise measure.MeasureError(f"no current into the mid input resistor ({current:g} A)")
-    switch_ohm = measure.mean(time, v["fmp"] - v["fspa"], start, step_up - 0.05e-6) / current
-    resistor_ohm = measure.mean(time, v["fmid"] - v["fmp"], start, step_up - 0.05e-6) / current
+    switch_ohm = measure.mean(time, v["fmp"] - v["fspa"], *rest) / current
+    resistor_ohm = measure.mean(time, v["fmid"] - v["fmp"], *rest) / current
 
     errors = [measure.percent_error(tau, TAU_TARGET) for tau in (tau1, tau2, tau3)]
     return dict(
@@ -218,7 +231,6 @@ def cal(folder, vdd):
         cal_switch_pct=100 * cal_switch,
         sum_level_cal_min_v=min(levels),
         sum_level_cal_max_v=max(levels),
-        unit_lag_ns=lag * 1e9,
     )
 
 

@@ -164,7 +164,6 @@ def test_edge_skew_window_outside_run():
         measure.edge_skew(time, inputs, outputs, 0.6, 1.65, 12 * PERIOD, 24 * PERIOD, PERIOD / 4)
 
 
-
 # LOOP DELAY
 
 def loop_case(rise_lag, fall_lag, count=20, pvdd=3.3):
@@ -437,33 +436,6 @@ def test_half_time_rejects_no_step_and_garbled_records():
         measure.half_time(time, time[:-1], 0.0, 300e-9)
 
 
-def test_mean_lag_of_a_delayed_step():
-    time = np.linspace(0, 2e-6, 20001)
-    step = np.clip((time - 0.5e-6) / 10e-9, 0, 1) * 0.04 + 1.65
-    late = 1e-7 * np.clip((time - 0.53e-6) / 10e-9, 0, 1) + 2.6e-6
-    assert measure.mean_lag(time, step, late, 0.3e-6, 1.5e-6) == pytest.approx(30e-9, abs=1e-12)
-    assert measure.mean_lag(time, late, step, 0.3e-6, 1.5e-6) == pytest.approx(-30e-9, abs=1e-12)
-    # an exponential response lags by its time constant
-    slow = np.where(time > 0.505e-6, 1 - np.exp(-(time - 0.505e-6) / 20e-9), 0.0)
-    assert measure.mean_lag(time, step, slow, 0.3e-6, 1.5e-6) == pytest.approx(20e-9, abs=0.05e-9)
-
-
-def test_mean_lag_rejects_flat_and_garbled_records():
-    time = np.linspace(0, 2e-6, 2001)
-    step = np.where(time > 0.5e-6, 1.0, 0.0)
-    with pytest.raises(MeasureError, match="no step"):
-        measure.mean_lag(time, step, np.full_like(time, 2e-6), 0.3e-6, 1.5e-6)
-    with pytest.raises(MeasureError, match="finite"):
-        measure.mean_lag(time, step, np.where(time > 1e-6, np.nan, step), 0.3e-6, 1.5e-6)
-    with pytest.raises(MeasureError, match="outside"):
-        measure.mean_lag(time, step, step, 0.3e-6, 2.5e-6)
-
-
-def test_delayed_shifts_and_holds():
-    time = np.arange(5.0)
-    assert np.allclose(measure.delayed(time, time * 2, 1.5), [0.0, 0.0, 1.0, 3.0, 5.0])
-
-
 def test_fewest_within_both_orders():
     delays = {1: 0.13, 4: 24.9, 8: 26.7, 16: 27.3}
     assert measure.fewest_within(delays, 16, 0.05) == 8
@@ -497,40 +469,6 @@ def test_percent_error_sign():
     assert measure.percent_error(0.5, 1.0) == pytest.approx(-50.0)
 
 
-def test_integral_fit_gain_and_sign():
-    time = np.linspace(0, 10e-6, 5001)
-    drive = np.where(time > 2e-6, 0.04, 0.0) - np.where(time > 6e-6, 0.08, 0.0)
-    charge = np.concatenate([[0.0], np.cumsum((drive[1:] + drive[:-1]) / 2 * np.diff(time))])
-    values = 0.3 + charge / 3.2e-6 + 1e3 * time
-    (gain,) = measure.integral_fit(time, values, [drive], 1e-6, 10e-6)
-    assert gain == pytest.approx(1 / 3.2e-6, rel=1e-3)
-    (inverted,) = measure.integral_fit(time, -values, [drive], 1e-6, 10e-6)
-    assert inverted == pytest.approx(-1 / 3.2e-6, rel=1e-3)
-
-
-def test_integral_fit_two_inputs_in_both_orders():
-    time = np.linspace(0, 10e-6, 5001)
-    first = np.sin(2 * math.pi * 2e5 * time)
-    second = np.where(time > 4e-6, 1.0, 0.0)
-    integral = lambda y: np.concatenate([[0.0], np.cumsum((y[1:] + y[:-1]) / 2 * np.diff(time))])
-    values = 2e5 * integral(first) - 5e5 * integral(second)
-    assert measure.integral_fit(time, values, [first, second], 0, 10e-6) == pytest.approx([2e5, -5e5], rel=1e-3)
-    assert measure.integral_fit(time, values, [second, first], 0, 10e-6) == pytest.approx([-5e5, 2e5], rel=1e-3)
-
-
-def test_integral_fit_rejects_a_dead_input():
-    time = np.linspace(0, 10e-6, 501)
-    with pytest.raises(MeasureError, match="degenerate"):
-        measure.integral_fit(time, time, [np.zeros_like(time)], 1e-6, 9e-6)
-
-
-def test_integral_fit_rejects_nan():
-    time = np.linspace(0, 10e-6, 501)
-    values = np.where(time > 5e-6, np.nan, time)
-    with pytest.raises(MeasureError, match="finite"):
-        measure.integral_fit(time, values, [np.ones_like(time)], 1e-6, 9e-6)
-
-
 def test_mean_reaches_the_window_edges():
     # a level of 3 V from 0.5 s on, sampled so that no point sits on either edge of the window
     time = np.array([0.0, 0.45, 0.55, 0.95, 1.05, 2.0])
@@ -557,4 +495,65 @@ def test_points_per_period_fails_on_a_bad_window():
         measure.points_per_period(time, 5e-6, 20e-6, 1e-6)
     with pytest.raises(MeasureError, match="not positive"):
         measure.points_per_period(time, 0.0, 5e-6, 0.0)
+
+
+# TONES
+
+def test_tone_phasors_amplitude_phase_and_drift():
+    time = np.linspace(0, 30e-6, 30001)
+    values = 0.03 * np.cos(2 * math.pi * 50e3 * time) - 0.01 * np.sin(2 * math.pi * 100e3 * time)
+    values += 0.2 + 4e3 * time - 1e8 * time ** 2
+    (low, high), residual = measure.tone_phasors(time, values, (50e3, 100e3), 5e-6, 25e-6)
+    assert low == pytest.approx(0.03, abs=1e-6)
+    assert high == pytest.approx(0.01j, abs=1e-6)
+    assert residual < 1e-6
+
+
+def test_tone_phasors_take_a_decay():
+    time = np.linspace(0, 30e-6, 30001)
+    values = 0.02 * np.sin(2 * math.pi * 50e3 * time) + 0.05 * np.exp(-(time - 5e-6) / 3.3e-6)
+    (low, _), with_decay = measure.tone_phasors(time, values, (50e3, 100e3), 5e-6, 25e-6, decay=3.3e-6)
+    assert low == pytest.approx(-0.02j, abs=1e-6)
+    assert with_decay < 1e-6
+    _, without = measure.tone_phasors(time, values, (50e3, 100e3), 5e-6, 25e-6)
+    assert without > 1e-5
+
+
+def test_tone_phasors_reject_garbled_records():
+    time = np.linspace(0, 30e-6, 3001)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.tone_phasors(time, np.where(time > 10e-6, np.nan, 0.0), (50e3,), 5e-6, 25e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.tone_phasors(time, time, (50e3,), 5e-6, 35e-6)
+    with pytest.raises(MeasureError, match="degenerate"):
+        measure.tone_phasors(time, time, (50e3, 50e3), 5e-6, 25e-6)
+
+
+def test_integrator_tau_from_its_gain():
+    assert measure.integrator_tau(50e3, 1 / (2j * math.pi * 50e3 * 3.4e-6)) == pytest.approx(3.4e-6)
+    assert measure.integrator_tau(100e3, -0.5) == pytest.approx(1 / (2 * math.pi * 50e3))
+    with pytest.raises(MeasureError):
+        measure.integrator_tau(50e3, 0.0)
+
+
+@pytest.mark.parametrize("k2, tau, q", [(0.97, 3.3e-6, 0.0), (0.97, 3.3e-6, 1.5e-13), (1.9, 2.1e-6, 0.0)])
+def test_low_pass_gain_and_3db_time_constant(k2, tau, q):
+    gain = lambda f: k2 / (1 + 2j * math.pi * f * tau - (2 * math.pi * f) ** 2 * q)
+    found_k2, found_tau = measure.low_pass((50e3, 100e3), [-gain(50e3), gain(100e3)])
+    assert found_k2 == pytest.approx(k2, rel=2e-3)
+    # the 3 dB frequency of the same stage, found on a fine grid
+    grid = np.logspace(3, 7, 400001)
+    corner = grid[np.argmax(np.abs(gain(grid)) < k2 / math.sqrt(2))]
+    assert found_tau == pytest.approx(1 / (2 * math.pi * corner), rel=2e-3)
+
+
+def test_low_pass_rejects_a_rising_or_flat_gain():
+    with pytest.raises(MeasureError, match="fall"):
+        measure.low_pass((50e3, 100e3), [0.5, 0.7])
+    with pytest.raises(MeasureError, match="fall"):
+        measure.low_pass((50e3, 100e3), [0.5, 0.5])
+    with pytest.raises(MeasureError, match="rising"):
+        measure.low_pass((100e3, 50e3), [0.7, 0.5])
+    with pytest.raises(MeasureError, match="rising"):
+        measure.low_pass((50e3, 100e3), [0.7, 0.0])
 

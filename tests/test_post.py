@@ -230,7 +230,7 @@ def test_offset_fails_on_a_run_that_stopped_early(tmp_path, offset_grid):
 # CALIBRATION
 
 PERIOD = 1 / 768e3
-STEP = 21e-6
+RELEASE = 19.7e-6
 R_UNIT = 318e3
 
 
@@ -238,24 +238,42 @@ def integrate(time, values):
     return np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))])
 
 
-def stages(time, error, tau1, tau2, tau3, k2, drift=2e3, v3_start=0.02):
-    """Open-loop filter outputs from reset release at 19.7 us, v3 still settling at the step."""
-    live = time >= 19.7e-6
-    v1 = np.where(live, integrate(time, error) / tau1 + drift * (time - 19.7e-6), 0.0)
-    v2 = np.where(live, integrate(time, v1) / tau2, 0.0)
-    v3 = np.zeros_like(time)
-    level = v3_start
+def low_pass(time, error, k2, tau, start):
+    """A first-order stage from rest at start, stepped exactly between samples."""
+    out = np.zeros_like(time)
+    level = 0.0
     for k in range(1, time.size):
-        if not live[k]:
+        if time[k] < start:
             continue
-        step = np.exp(-(time[k] - time[k - 1]) / tau3)
+        step = np.exp(-(time[k] - time[k - 1]) / tau)
         target = k2 * (error[k] + error[k - 1]) / 2
         level = target + (level - target) * step
-        v3[k] = level
+        out[k] = level
+    return out
+
+
+def stages(time, error, tau1, tau2, tau3, k2, drift=2e3, tail=0.0):
+    """Open-loop filter outputs from reset release, with an offset drift of integrator 1.
+
+    tail is a step of v1 at the release that settles over 0.47 us, as the summing nodes
+    reach their running level.
+    """
+    live = time >= RELEASE
+    settling = tail * (1 - np.exp(-np.maximum(time - RELEASE, 0) / 0.47e-6))
+    v1 = np.where(live, -integrate(time, error) / tau1 + drift * (time - RELEASE) + settling, 0.0)
+    v2 = np.where(live, integrate(time, np.where(live, v1, 0.0)) / tau2, 0.0)
+    v3 = 0.02 * np.exp(-np.maximum(time - RELEASE, 0) / tau3) * live - low_pass(time, error, k2, tau3, RELEASE)
     return v1, v2, v3
 
 
-def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_ohm=1e3, lag=0.0, limit=0, unit_lag=0.0):
+def tones(time, amplitude=0.04):
+    on = time >= post.TONE_START
+    phase = 2 * math.pi * (time - post.TONE_START)
+    return np.where(on, amplitude / 2 * (np.sin(post.TONES[0] * phase) + np.sin(post.TONES[1] * phase)), 0.0)
+
+
+def cal_waves(time, main, fixed, tau_middle, code=0b10110, switch_ohm=1e3, lag=0.0, limit=0, amplitude=0.04,
+              **settling):
     drive = np.zeros_like(time)
     ramp = np.zeros_like(time)
     for k in range(5):
@@ -266,33 +284,33 @@ def cal_waves(time, main, fixed, tau_middle, code=0b10110, delta=0.04, switch_oh
         hold = (time >= rise + PERIOD) & (time < rise + 1.5 * PERIOD)
         ramp[hold] = 2 * 0.6 * PERIOD / tau_middle
 
-    error = delta * np.clip((time - STEP) / 10e-9, 0, 1) - 2 * delta * np.clip((time - STEP - 4e-6) / 10e-9, 0, 1)
-    seen = np.interp(time - unit_lag, time, error)
-    v1, v2, v3 = stages(time, seen, *main)
-    v1 = np.where(time < 19.7e-6, ramp, v1)
-    f1, f2, f3 = stages(time, seen, *fixed)
-
     half = np.full_like(time, PVDD / 2)
-    mid = half + error
+    x = half + tones(time, amplitude)
+    out = half - tones(time, amplitude)
+    error = x - out
+    v1, v2, v3 = stages(time, error, *main, **settling)
+    v1 = np.where(time < RELEASE, ramp, v1)
+    f1, f2, f3 = stages(time, error, *fixed)
+
     level = np.full_like(time, 0.82)
     vref = np.full_like(time, 0.6)
     share = switch_ohm / (R_UNIT + switch_ohm)
     fcp1 = level + (vref - level) * share
     fcn1 = level * (1 - share)
     fspa = np.full_like(time, 0.85)
-    fmid = (mid * (R_UNIT + switch_ohm) + 10 * fspa) / (R_UNIT + switch_ohm + 10)
+    fmid = (half * (R_UNIT + switch_ohm) + 10 * fspa) / (R_UNIT + switch_ohm + 10)
     fmp = fspa + (fmid - fspa) * share
     bits = [np.full_like(time, VDD * ((code >> k) & 1)) for k in (4, 3, 2, 1, 0)]
-    done = np.where(time > 19.7e-6, VDD, 0.0)
-    return [half, half, mid, half, vref, done, drive,
+    done = np.where(time > RELEASE, VDD, 0.0)
+    return [x, out, half, half, vref, done, drive,
             v1 / 2, -v1 / 2, v2 / 2, -v2 / 2, v3 / 2, -v3 / 2, level, level, *bits,
             fcp1, fcn1, fmid, fmp, fspa, f1 / 2, -f1 / 2, f2 / 2, -f2 / 2, f3 / 2, -f3 / 2,
-            np.where(time > 19.7e-6, VDD * limit, 0.0), (PVDD / 2 + seen - 0.8) / R_UNIT]
+            np.where(time > RELEASE, VDD * limit, 0.0)]
 
 
 @pytest.fixture
 def cal_grid():
-    return np.arange(0, 30e-6, 2e-9)
+    return np.arange(0, 43e-6 + 1e-9, 2e-9)
 
 
 MAIN = (3.25e-6, 3.10e-6, 3.20e-6, 0.95)
@@ -306,36 +324,34 @@ def test_cal_time_constants(tmp_path, cal_grid):
     assert figures["code_margin"] == 31 - 0b10110
     assert figures["tau1_us"] == pytest.approx(3.25, rel=2e-3)
     assert figures["tau2_us"] == pytest.approx(3.10, rel=2e-3)
-    assert figures["tau3_us"] == pytest.approx(3.20, rel=2e-3)
-    assert figures["k2"] == pytest.approx(0.95, rel=2e-3)
+    assert figures["tau3_us"] == pytest.approx(3.20, rel=3e-3)
+    assert figures["k2"] == pytest.approx(0.95, rel=3e-3)
     assert figures["tau_err_pct"] == pytest.approx(100 * (3.10e-6 / TAU_TARGET - 1), abs=0.2)
     assert figures["tau_uncal_err_pct"] == pytest.approx(100 * (3.0e-6 / TAU_TARGET - 1), abs=0.2)
     assert figures["fixed_tau1_us"] == pytest.approx(3.40, rel=2e-3)
-    assert figures["fixed_tau3_us"] == pytest.approx(3.60, rel=2e-3)
+    assert figures["fixed_tau3_us"] == pytest.approx(3.60, rel=3e-3)
     assert figures["fixed_tau2_gap_pct"] == pytest.approx(100 * (3.20 / 3.40 - 1), abs=0.2)
-    assert figures["fixed_tau3_gap_pct"] == pytest.approx(100 * (3.60 / 3.40 - 1), abs=0.2)
+    assert figures["fixed_tau3_gap_pct"] == pytest.approx(100 * (3.60 / 3.40 - 1), abs=0.3)
     assert figures["tswitch_kohm"] == pytest.approx(1.0, rel=1e-2)
     assert figures["tswitch_pct"] == pytest.approx(100 * 1e3 / R_UNIT, rel=1e-2)
     assert figures["cal_switch_pct"] == pytest.approx(100 * 1e3 / R_UNIT, rel=1e-2)
 
 
-@pytest.mark.parametrize("unit_lag", [15e-9, 30e-9])
-def test_cal_takes_the_lag_of_the_summing_unit(tmp_path, cal_grid, unit_lag):
-    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, unit_lag=unit_lag))
-    figures = post.cal(tmp_path, VDD)
-    assert figures["unit_lag_ns"] == pytest.approx(unit_lag * 1e9, abs=0.5)
-    assert figures["tau1_us"] == pytest.approx(3.25, rel=2e-3)
-    assert figures["tau3_us"] == pytest.approx(3.20, rel=2e-3)
-    assert figures["k2"] == pytest.approx(0.95, rel=2e-3)
-    assert figures["fixed_tau3_us"] == pytest.approx(3.60, rel=2e-3)
+@pytest.mark.parametrize("tail", [-0.03, 0.03])
+def test_cal_is_not_moved_by_the_release_tail(tmp_path, cal_grid, tail):
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, tail=tail))
+    assert post.cal(tmp_path, VDD)["tau1_us"] == pytest.approx(3.25, rel=2e-3)
 
-
-def test_cal_rejects_a_dead_probe(tmp_path, cal_grid):
-    waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
-    waves[-1] = np.full_like(cal_grid, 2e-6)
-    write(tmp_path / "cal.txt", cal_grid, waves)
-    with pytest.raises(MeasureError, match="no step"):
-        post.cal(tmp_path, VDD)
+    # A step on the error 1.3 us after the release, fitted from 0.8 us after it with a free
+    # slope and constant, as the bench used to take it, reads the same tail as a tau1 off by
+    # far more than the tolerance above.
+    step = np.where(cal_grid > 21e-6, 0.04, 0.0) - np.where(cal_grid > 25e-6, 0.08, 0.0)
+    v1, _, _ = stages(cal_grid, step, *MAIN, tail=tail)
+    keep = (cal_grid >= 20.5e-6) & (cal_grid <= 29e-6)
+    time = cal_grid[keep]
+    columns = [integrate(time, step[keep]), time - time[0], np.ones_like(time)]
+    gain = np.linalg.lstsq(np.array(columns).T, v1[keep], rcond=None)[0][0]
+    assert abs(-gain * 3.25e-6 - 1) > 0.02
 
 
 def test_cal_reads_the_ramp_after_the_lag_of_ota1(tmp_path, cal_grid):
@@ -343,16 +359,15 @@ def test_cal_reads_the_ramp_after_the_lag_of_ota1(tmp_path, cal_grid):
     assert post.cal(tmp_path, VDD)["tau_uncal_err_pct"] == pytest.approx(100 * (3.0e-6 / TAU_TARGET - 1), abs=0.2)
 
 
-def test_cal_worst_in_the_other_order(tmp_path, cal_grid):
-    main = (3.10e-6, 3.25e-6, 3.20e-6, 1.0)
+@pytest.mark.parametrize("main, worst", [
+    ((3.10e-6, 3.25e-6, 3.20e-6, 1.0), 3.10e-6),
+    ((3.25e-6, 3.10e-6, 3.20e-6, 1.0), 3.10e-6),
+    ((3.20e-6, 3.25e-6, 3.45e-6, 1.0), 3.45e-6),
+    ((3.45e-6, 3.25e-6, 3.20e-6, 1.0), 3.45e-6),
+])
+def test_cal_worst_stage_in_any_order(tmp_path, cal_grid, main, worst):
     write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, main, FIXED, 3.0e-6))
-    assert post.cal(tmp_path, VDD)["tau_err_pct"] == pytest.approx(100 * (3.10e-6 / TAU_TARGET - 1), abs=0.2)
-
-
-def test_cal_k2_is_not_fooled_by_a_settling_baseline(tmp_path, cal_grid):
-    main = (3.2e-6, 3.2e-6, 3.2e-6, 1.0)
-    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, main, FIXED, 3.0e-6))
-    assert post.cal(tmp_path, VDD)["k2"] == pytest.approx(1.0, rel=2e-3)
+    assert post.cal(tmp_path, VDD)["tau_err_pct"] == pytest.approx(100 * (worst / TAU_TARGET - 1), abs=0.3)
 
 
 @pytest.mark.parametrize("code, margin, limit", [(2, 2, 0), (29, 2, 0), (0, 0, 1), (31, 0, 1), (16, 15, 0)])
@@ -376,7 +391,7 @@ def test_cal_rejects_ramps_at_the_wrong_spacing(tmp_path, cal_grid):
     waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
     shifted = np.zeros_like(cal_grid)
     for k in range(5):
-        rise = 5.2e-6 + 3 * k * PERIOD
+        rise = 5.2e-6 + 2.5 * k * PERIOD
         shifted[(cal_grid >= rise) & (cal_grid < rise + PERIOD)] = VDD
     waves[6] = shifted
     write(tmp_path / "cal.txt", cal_grid, waves)
@@ -384,11 +399,25 @@ def test_cal_rejects_ramps_at_the_wrong_spacing(tmp_path, cal_grid):
         post.cal(tmp_path, VDD)
 
 
+def test_cal_needs_the_tones(tmp_path, cal_grid):
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, amplitude=0.0))
+    with pytest.raises(MeasureError, match="tones"):
+        post.cal(tmp_path, VDD)
+
+
+def test_cal_fails_on_a_search_that_never_ended(tmp_path, cal_grid):
+    waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
+    waves[5] = np.zeros_like(cal_grid)
+    write(tmp_path / "cal.txt", cal_grid, waves)
+    with pytest.raises(MeasureError, match="did not finish"):
+        post.cal(tmp_path, VDD)
+
+
 def test_cal_fails_on_a_run_that_stopped_early(tmp_path, cal_grid):
-    keep = cal_grid < 27e-6
+    keep = cal_grid < 40e-6
     waves = cal_waves(cal_grid, MAIN, FIXED, 3.0e-6)
     write(tmp_path / "cal.txt", cal_grid[keep], [w[keep] for w in waves])
-    with pytest.raises(MeasureError, match="before both steps"):
+    with pytest.raises(MeasureError, match="before the tones are over"):
         post.cal(tmp_path, VDD)
 
 

@@ -2,23 +2,21 @@
 
 The cal testbench printed k2 = 0.65 at every corner. It took the low-pass output's swing from a mean before the step on mid, but v3 was still settling from the reset release about 6 µs earlier, so the baseline moved under the step. The run also went on to 52 µs, 12 µs after its last step.
 
-## Fit of each stage
+## Tones
 
-Each stage is now fitted on its own over the whole window from 0.5 µs before the step to the end of the run, as a linear least-squares fit on integrals (`measure.integral_fit`):
+Once the search has handed over and the summing nodes have settled to their running level, x and out carry a differential error of two tones from 22 µs on, 40 mV at 50 kHz and 40 mV at 100 kHz, half on each. The post fits each tone's phasor over 25 to 43 µs (`measure.tone_phasors`), with a straight line on v1 for the offset that ramps it, a parabola on v2, and on v3 a constant and a decay whose time constant is searched for the smallest residual, since the low-pass stage starts a transient of its own when the tones start.
 
-| stage | fitted model |
-| --- | --- |
-| integrator 1 | v1 = ∫e/τ1 + b·t + c |
-| integrator 2 | v2 = ∫v1/τ2 + b·t + c |
-| low-pass | v3 = (K2·∫e − ∫v3)/τ3 + b·t + c |
+| stage | read from | figure |
+| --- | --- | --- |
+| integrator 1 | gain v1/e at 50 kHz | τ1 = 1/(2π · 50 kHz · magnitude of the gain) |
+| integrator 2 | gain v2/v1 at 50 kHz | τ2, the same way |
+| low-pass | gain v3/e at 50 and 100 kHz | K2 and the 3 dB time constant τ3 (`measure.low_pass`) |
 
-Here e is mid minus its rest level. The free slope and constant take up OTA offsets and the settling from reset, so the step can follow the hand-over closely. K2 now reads 0.97 at tt and ss_cold (cal testbench, schematic).
-
-The step on mid now comes at 27.5 µs, 1.3 µs after the search hands over, with 4 µs up and 4 µs down, and the run ends at 35.5 µs. With two-period trials (`cal-two-period-trials.md`) the step comes at 21 µs and the run ends at 29 µs. The log prints ngspice's analysis time (`rusage`), 105 s at tt and 102 s at ss_cold in `signoff sim` with both filters. The run is 32 % shorter in simulated time than the 52 µs of the first cut, and the second filter adds a few percent, since alone it runs 18 µs in under 4 s.
+Here e is x minus out. Near 50 kHz both integrators have a gain near one, so τ1 and τ2 are their unity-gain time constants, with OTA1's bandwidth term in them. Magnitudes do not depend on the lag of the summing units, which the step fits once had to take out. The run ends at 43 µs.
 
 ## Fixed code and T-switch
 
-A second copy of the filter stages runs beside the first with the code held at 10000 and the loop enabled, released from reset with it. It gives τ1, τ2, τ3 and K2 at one code at every corner, and the gaps τ2/τ1 and τ3/τ1 that the shared code cannot correct. Its sum_net A takes mid through 10 Ω, and the drop gives the current of that input resistor and from it the resistance of its T-switch PMOS. The same PMOS in the calibration branches is read in the first ramp as a share of R.
+A second copy of the filter stages runs beside the first with the code held at 10000 and the loop enabled, released from reset with it, and takes the same tones. It gives τ1, τ2, τ3 and K2 at one code at every corner, and the gaps τ2/τ1 and τ3/τ1 that the shared code cannot correct. Its sum_net A takes mid through 10 Ω, and the drop gives the current of that input resistor and from it the resistance of its T-switch PMOS. The same PMOS in the calibration branches is read in the first ramp as a share of R.
 
 ## Middle-code error
 

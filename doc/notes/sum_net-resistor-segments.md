@@ -26,7 +26,7 @@ Each extra device adds the resistance of its two heads, 245 Ω in all for a unit
 
 With the segmented network the cal bench at tt read τ3 4.9 % long and K2 1.005 (before: 0.971), so the tau row failed at +4.93 %. The waves of v3 differ from the run before by a shift of about 30 ns. The fits have no delay term, and the low-pass fit separates K2·∫e from the free slope only at the corners of the step, where a lag of 10 ns moves τ3 by about 2 %.
 
-The cal bench therefore steps one more `sum_resistor` from mid into a source at the summing level. The post takes the mean lag of its current behind mid (`measure.mean_lag`, the area between the two scaled steps) and delays the error by it before the fits of both filters. It prints the lag as `unit_lag_ns`.
+The cal bench therefore stepped one more `sum_resistor` from mid into a source at the summing level, and the post delayed the error by the mean lag of its current behind mid before the fits of both filters, printed as `unit_lag_ns`.
 
 | cal bench, `signoff sim signoff/dogla.toml cal --samples 0`, schematic | code | τ1 (µs) | τ3 (µs) | K2 | worst error | unit_lag_ns |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -36,7 +36,7 @@ The cal bench therefore steps one more `sum_resistor` from mid into a source at 
 | ss_cold, segmented (commit b798ad6) | 4 | 3.1696 | 3.1571 | 0.969 | -2.11 % | 32.0 |
 | ff_hot, segmented (commit b798ad6) | 28 | 3.1706 | 3.1813 | 0.971 | +0.41 % | 26.7 |
 
-At the fixed code, τ3 reads 3.2156 µs against 3.2168 µs before, so the lag accounts for the change. ss_cold and ff_hot end at the codes of the README run of d699937 (4 and 28, with -2.04 % and -0.61 % there). The search at tt now ends at code 14 instead of 15. τ at the middle code moved by only 0.07 % (+3.86 % against +3.80 %), so the cause of that step is not established. One candidate is the capacitance on the summing nodes, now about an eighth of the strip capacitance that they carried before, because it sets part of the lag of OTA1 behind the ramp that the search reads. We have not checked it.
+The time constants and errors in this table come from the step fits, which read τ1 low (`cal-bench-time-constants.md`), and are withdrawn; the codes stand. The cal bench now reads the stages from tones, whose magnitudes do not depend on the lag, so the probe unit is gone. At the fixed code, τ3 read 3.2156 µs against 3.2168 µs before, so the lag accounted for the change. ss_cold and ff_hot end at the codes of the README run of d699937 (4 and 28, with -2.04 % and -0.61 % there). The search at tt now ends at code 14 instead of 15. τ at the middle code moved by only 0.07 % (+3.86 % against +3.80 %), so the cause of that step is not established. One candidate is the capacitance on the summing nodes, now about an eighth of the strip capacitance that they carried before, because it sets part of the lag of OTA1 behind the ramp that the search reads. We have not checked it.
 
 ## Loop delay
 
