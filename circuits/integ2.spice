@@ -8,14 +8,16 @@ XR2N inn sn vss rppd w=2u l=2461u ; matched to XR2P
 XOTA sp sn outp outn vcm ib vdd vss ota_int
 XCAPN outn sp b0 b1 b2 b3 b4 vdd vss cap_trim
 XCAPP outp sn b0 b1 b2 b3 b4 vdd vss cap_trim
-* Three bank units more than integrator 1 on each side. OTA1's finite bandwidth on its
+* Four bank units more than integrator 1 on each side. OTA1's finite bandwidth on its
 * noise gain of 5.8 makes tau1 run 5 to 7 % above R*C, and the shared code trims tau1.
-XCEN0 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, 3 units are 5.1 % of the 59 at the middle code
+XCEN0 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, 4 units are 7.0 % of the 57 at the middle code
 XCEN1 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above
 XCEN2 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above
-XCEP0 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, 3 units are 5.1 % of the 59 at the middle code
+XCEN3 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above
+XCEP0 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, 4 units are 7.0 % of the 57 at the middle code
 XCEP1 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, as above
 XCEP2 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, as above
+XCEP3 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, as above
 Cwp outp vss 5f ; estimated wire load
 Cwn outn vss 5f ; estimated wire load
 

@@ -5,8 +5,8 @@ Xbias vdd vss ib1 ib2 ib3 ib4 bias
 XRvt vdd vcm vss rppd w=2u l=2000u   ; 0.45 of the vcm divider, 2 uA in all
 XRvb vcm vss vss rppd w=2u l=2444u   ; 0.55 of the divider, sets vcm = 0.55 vdd
 XCvcm vcm vss cap_cmim w=30u l=30u   ; 1.35 pF keeps CMFB kicks off vcm
-XRta vref tp  vss rppd w=2u l=177u    ; threshold divider, tp - tn = 0.7989 vref
-XRtb tp   tn  vss rppd w=2u l=1966u   ; ramp at the target over 1 + half an LSB, less 1.5 %
+XRta vref tp  vss rppd w=2u l=148u    ; threshold divider, tp - tn = 0.8107 vref
+XRtb tp   tn  vss rppd w=2u l=1995u   ; ramp at the target over 1 + half an LSB
 XRtc tn   vss vss rppd w=2u l=318u    ; keeps tn near 0.08 V
 
 * SUMMING NETWORKS

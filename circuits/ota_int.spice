@@ -7,7 +7,7 @@ XMB2 pbias pbias vdd vdd sg13_lv_pmos w=16u l=3u ng=2 ; PMOS reference at 5 uA
 XMB3 ncas pbias vdd vdd sg13_lv_pmos w=16u l=3u ng=2 ; 5 uA into the NMOS cascode bias
 XMB4 ncas ncas vss vss sg13_lv_nmos w=1u l=6u ng=1 ; long weak diode puts ncas near 0.65 V at every corner
 XMB5 pcas ib vss vss sg13_lv_nmos w=3u l=3u ng=1 ; unit copy, pulls 5 uA from the PMOS cascode bias
-XMB6 pcas pcas vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 ; keeps the fold sources 50 mV above Vdsat at ss_cold and ff_hot
+XMB6 pcas pcas vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 ; leaves the fold sources 0.15 V at ss_cold, and the input pair 0.15 V at 0.93 V in, ff, 85 C, VDD 1.08 V
 
 * INPUT PAIR
 XM1 folda inp tail vss sg13_lv_nmos w=60u l=2.5u ng=12 ; 150 um2 for sigma(Vos) near 0.45 mV, weak inversion works down to 0.59 V input

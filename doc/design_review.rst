@@ -205,7 +205,7 @@ This review read the netlists, benches, logic and notes of the corner work again
      - The ramp runs OTA1 at a noise gain of 4.82 and a summing level of about 0.756 V whatever PVDD is, while the loop runs it at 5.82 and 0.26·PVDD (0.773 to 0.928 V). Fixed corrections (-1.5 % on the threshold, three and five extra units in integ2 and lpf) close the gap at the three corners only. At VDD 1.08 V with PVDD 3.6 V (crossing ff_hot_lowvdd) τ2 and τ3 sat 4.73 % and 6.87 % below τ1 at a fixed code. The figure of τ after the search is withdrawn: the cal fit read τ1 low.
      - serious
      - The ramp runs OTA1 as the loop does, at the running noise gain (three unit calibration branches per side) and with a summing level that follows PVDD. The threshold correction is then derived again or dropped. The extra units stay (finding 34).
-     - Open. sum_net has two unit calibration branches per side, Rcm's foot goes to vdd during calibration, and the threshold divider keeps its -1.5 %. Missing are the noise gain and summing level of ramp and loop printed by the cal bench, and tau_mc at VDD 1.08 V with PVDD 3.6 V. The cal bench at that crossing is recorded in ``doc/crossings.md``.
+     - Open. sum_net has two unit calibration branches per side, and Rcm's foot goes to vdd during calibration. The threshold divider is back at 0.8107 of vref, since the -1.5 % was set from figures that read τ1 low (finding 36). Missing are the noise gain and summing level of ramp and loop printed by the cal bench, and tau_mc at VDD 1.08 V with PVDD 3.6 V. Row tau_ff_lowvdd holds τ at that crossing on nominal devices.
    * - 22
      - gate_drv turns a bridge device on once the other gate is seen low through its 3 ns RC sense, and that sense delays the turn-on of the other gate as much as its turn-off. At the enable edge in the rerun of offset sample 7 at ss_cold, en_hv rises at 26.2459 µs while ``drv`` is still low, so the NMOS turns on. ``drv`` rises 0.5 ns later and the PMOS request is granted at once. At 26.24787 µs gp is at 1.94 V and gn at 1.96 V on a 3.0 V rail, so both bridge devices conduct for about 0.5 ns, and the run stops 48 ns later at the next event. Any pulse of one device shorter than the sense delay does the same.
      - serious
@@ -305,9 +305,14 @@ A second reading of the same plan set the measured run costs against the bounds 
      - A ramp at the running noise gain does not make the extra units of integ2 and lpf redundant. They correct OTA1's bandwidth term N/(ωu·R·C) between the stages (τ1/τ2 of 1.052 to 1.066 at one code), which every ramp of integrator 1 carries. Without them τ2 lands about 5 % and τ3 about 9 % below the target.
      - serious
      - The new ramp replaces only the -1.5 % threshold correction. The units stay, and their number is derived again from the fixed-code gaps at each corner and at both supply crossings.
-     - The units are in the design (three in integ2 and five in lpf, ``doc/notes/integ1-bandwidth-tau.md``), and the cal bench prints ``fixed_tau2_gap_pct`` and ``fixed_tau3_gap_pct`` at every corner and crossing. Open: their number derived again once the ramp of finding 21 is built, with rows tau and tau_mc.
+     - The units are in the design (four in integ2 and five in lpf, ``doc/notes/integ1-bandwidth-tau.md``, ``doc/notes/tau-ff-lowvdd.md``), and the cal bench prints ``fixed_tau2_gap_pct`` and ``fixed_tau3_gap_pct`` at every corner and crossing. Open: their number derived again once the ramp of finding 21 is built, with rows tau and tau_mc.
    * - 35
      - A skew row taken from the offset bench at each corner would add three whole-loop runs, each exposed to the stops of the running loop, for a figure that a 9 µs run gives.
      - serious
      - The replica bench, with the ``en`` gate ahead of its level shifter, prints the rising against the falling delay from ``pwm_in`` to x at each corner, with an own row of at most 0.5 ns. The offset bench prints the same skew over its samples.
      - replica bench (``x_skew_ns`` at each corner, own row replica_skew, at most 0.5 ns in magnitude); offset bench over its eight samples
+   * - 36
+     - At ff, 85 °C, VDD 1.08 V and PVDD 3.6 V, OTA1's input pair left saturation at the 0.93 V summing level, and τ1 after the search was +6.5 %.
+     - serious
+     - XMB6 widened to 2.5 µm.
+     - row tau_ff_lowvdd

@@ -54,7 +54,7 @@ DEVICES = {
     "MB3": ("p", "ncas", "pbias", "vdd", 16, 3, 2),
     "MB4": ("n", "ncas", "ncas", "vss", 1, 6, 1),
     "MB5": ("n", "pcas", "ib", "vss", 3, 3, 1),
-    "MB6": ("p", "pcas", "pcas", "vdd", 1.5, 2, 1),
+    "MB6": ("p", "pcas", "pcas", "vdd", 2.5, 2, 1),
     "M1": ("n", "folda", "sp", "tail", 60, 2.5, 12),
     "M2": ("n", "foldb", "sn", "tail", 60, 2.5, 12),
     "MT": ("n", "tail", "ib", "vss", 12, 3, 4),

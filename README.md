@@ -32,7 +32,7 @@ The loop filter is a double integrator beside a first-order low-pass, with K1 = 
 
 `pvdd_ok` is built and judged on its own bench. The search logic does not yet take `ok`, so the top level does not contain it.
 
-`sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. integ2 and lpf carry three and five units more than integrator 1 on each side, because OTA1's finite bandwidth on its noise gain of 5.8 makes τ1 run 5 to 7 % above R·C (`doc/notes/integ1-bandwidth-tau.md`). The levels `integ1`, `integ2`, `lpf`, `loop_filter`, `power_stage` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, the pad and ESD diodes at `out`, and estimated wire loads.
+`sum_net` has two ports more than the plan. `drive` switches the calibration current on for one clock period, and `runb` comes from the pvdd side of the enable shifter and holds the T-switch shunts on whenever the loop is not running, also while vdd is absent. integ2 and lpf carry four and five units more than integrator 1 on each side, because OTA1's finite bandwidth on its noise gain of 5.8 makes τ1 run 5 to 7 % above R·C (`doc/notes/integ1-bandwidth-tau.md`). The levels `integ1`, `integ2`, `lpf`, `loop_filter`, `power_stage` and `dogla` contain no devices of their own apart from the resistors, switches and capacitors of integ2 and lpf, the vcm and threshold dividers, decoupling, the kit buffers around the logic, the pad and ESD diodes at `out`, and estimated wire loads.
 
 `ota_lp` is a single-stage folded cascode, as the specification asks. R3f stays equal to R and K2 = gm/(gm + Gin) is accepted at about 0.97 with gm of 0.75 to 1.08 mS, while the pole stays within 0.25 % of R3f·C3 because the output conductance is below 1 µS (`doc/notes/ota_lp-single-stage.md`). The OTA draws about 129 µA at tt. The two-stage version of the first cut is described in `doc/notes/ota_lp-loop-gain.md`.
 

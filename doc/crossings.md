@@ -1,6 +1,6 @@
 # Supply, temperature and passive crossings
 
-The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The block benches were run from the working tree of the branch `seeds` (commit bf264dc and later), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46, and were not run again since. The loop at the supply crossings and the offset seeds were run again on a clean clone of 7b68518, whose circuits and benches are those of 2fafbfc (the gate driver with slow turn-on and the segmented resistors of finding 19). The ripple bench was not run at the crossings.
+The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The block benches were run from the working tree of the branch `seeds` (commit bf264dc and later), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46. The cal, ota1_ac, ota2_ac and ota3_ac rows were run again on the working tree of the change that widened XMB6 in ota_int, put the threshold divider back and gave integ2 a fourth unit (`notes/tau-ff-lowvdd.md`); the other benches were not run again. The loop at the supply crossings and the offset seeds were run again on a clean clone of 7b68518, whose circuits and benches are those of 2fafbfc (the gate driver with slow turn-on and the segmented resistors of finding 19). The ripple bench was not run at the crossings.
 
 | crossing | process | temp | VDD | PVDD | resistors and capacitors |
 | --- | --- | --- | --- | --- | --- |
@@ -15,13 +15,13 @@ These come from `make crossing_benches CROSSING_CORES=1`, which is `signoff sim 
 
 | figure | ss_cold_hivdd | ff_hot_lowvdd | ss_cold_fastpassives | ff_hot_slowpassives |
 | --- | --- | --- | --- | --- |
-| cal: code, distance to the nearer end | 5, 5 | 28, 3 | 29, 2 | 4, 4 |
-| cal: tau_err_pct after the search | withdrawn, the cal fit read τ1 low | withdrawn | withdrawn | withdrawn |
-| cal: tau_uncal_err_pct | +21.4 % | -14.2 % | -15.1 % | +24.3 % |
-| cal: fixed_tau2_gap_pct, fixed_tau3_gap_pct | -1.38 %, +2.29 % | -4.92 %, -6.88 % | -1.93 %, -0.67 % | +1.13 %, -2.65 % |
-| ota1_ac: gain, pm, cm_pm (extracted core, ideal 5 µA bias in place of the bias cell) | 91.3 dB, 74.1°, 59.8° | 70.2 dB, 72.8°, 51.5° | 87.5 dB, 65.6°, 52.2° | 81.5 dB, 72.5°, 58.6° |
-| ota2_ac: pm, cm_pm | 79.2°, 68.1° | 67.7°, 59.2° | 69.2°, 60.2° | 75.2°, 66.0° |
-| ota3_ac: k2, tau3_us, pm, cm_pm | 0.973, 4.04, 77.9°, 78.4° | 0.967, 2.75, 77.9°, 60.9° | 0.968, 2.71, 77.2°, 65.7° | 0.974, 4.11, 78.4°, 73.0° |
+| cal: code, distance to the nearer end | 4, 4 | 27, 4 | 28, 3 | 3, 3 |
+| cal: tau_err_pct after the search (τ3 at each) | +2.40 % | +1.69 % | +1.45 % | +2.13 % |
+| cal: tau_uncal_err_pct | +21.9 % | -14.1 % | -14.9 % | +24.7 % |
+| cal: fixed_tau2_gap_pct, fixed_tau3_gap_pct | +0.30 %, +1.25 % | -0.43 %, +0.06 % | -0.72 %, +0.01 % | +0.66 %, +1.45 % |
+| ota1_ac: gain, pm, cm_pm (extracted core, ideal 5 µA bias in place of the bias cell) | 90.2 dB, 74.6°, 60.7° | 79.9 dB, 67.7°, 54.0° | 86.3 dB, 66.7°, 53.7° | 83.8 dB, 73.3°, 59.8° |
+| ota2_ac: pm, cm_pm | 79.5°, 68.7° | 68.5°, 60.6° | 69.9°, 61.3° | 75.7°, 66.8° |
+| ota3_ac: k2, tau3_us, pm, cm_pm | 0.972, 4.04, 77.0°, 79.8° | 0.967, 2.75, 77.7°, 62.2° | 0.967, 2.71, 76.3°, 67.0° | 0.973, 4.11, 78.2°, 74.3° |
 | bias: startup_us, ib_ua | 1.65, 3.85 | -0.20, 6.92 | 0.09, 4.34 | 1.38, 5.91 |
 | trim: lsb_ff, c0_pf to c31_pf | 187, 7.67 to 13.47 | 153, 6.29 to 11.05 | 153, 6.29 to 11.04 | 187, 7.67 to 13.47 |
 | cmp: delay rise, fall | 12.9 ns, 9.9 ns | 12.9 ns, 10.8 ns | 11.5 ns, 10.3 ns | 14.6 ns, 10.6 ns |
@@ -32,7 +32,7 @@ These come from `make crossing_benches CROSSING_CORES=1`, which is `signoff sim 
 
 A negative startup_us at ff_hot_lowvdd means that the reference reached 95 % of its current before VDD crossed 1.0 V on its ramp to 1.08 V.
 
-Everything that these benches judge held at every crossing except the trim range and the time constant at ff_hot_lowvdd, where τ1 after the search lies beyond the ±4 % of the tau row. The search at ss_cold_fastpassives (ss devices, bcs passives) ended at code 29, two codes from the top, against the three of the cal_code_margin row. This is the code that the earlier runs with 40 units predicted (`notes/trim-range-ss-cold.md`), and it stays under trim_range in `signoff/pending`. The runs before this one, with 42 fixed units in cap_trim, gave codes 3, 26, 27 and 2 at the four crossings.
+Everything that these benches judge held at every crossing. The searches at ss_cold_fastpassives and ff_hot_slowpassives end three codes from the ends of the bank, at the margin of the cal_code_margin row, and with the threshold divider at -1.5 % ss_cold_fastpassives ended at code 29, two from the top (`notes/trim-range-ss-cold.md`). The passive crossings with mismatch have not been run, so trim_range stays in `signoff/pending`. The runs with 42 fixed units in cap_trim gave codes 3, 26, 27 and 2 at the four crossings.
 
 ## Whole loop at the supply crossings
 

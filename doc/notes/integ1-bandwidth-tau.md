@@ -29,4 +29,4 @@ The resistor network cannot lower N. A T-network or any other passive split of t
 
 The gap is a fixed ratio over corners (1.052 to 1.066), so we take it out structurally. The search trims τ1, so integrators 2 and 3 get three bank units more than integrator 1 on each side, as plain unit capacitors beside their cap_trim in `integ2` and `lpf`. Three units are 5.1 % of the 59 at the middle code, 6.4 % at a low code (ss_cold) and 4.4 % at a high one (ff_hot), which follows the measured gap. integ1 keeps the same cap_trim as the drawn core. The cal bench prints the gaps at code 16 as `fixed_tau2_gap_pct` and `fixed_tau3_gap_pct` at every corner, and the results of the sign-off run are in the README.
 
-In the cal bench at tt with three extra units in both stages, the gap of τ2 at code 16 was -0.26 % and that of τ3 -4.3 %, with τ1 -1.2 % and τ3 -4.4 % from the target after the search (`signoff sim`, schematic, extracted core). ota_lp's own bandwidth is far higher than OTA1's, so τ3 should need about 6 %, and the cause of the further 3 % in the transient fit of τ3 (its `fixed_k2` reads 0.956 against 0.972 from ota3_ac) is not found. The low-pass stage therefore takes five extra units.
+In the cal bench at tt with three extra units in both stages, the gap of τ2 at code 16 was -0.26 % and that of τ3 -4.3 %, with τ1 -1.2 % and τ3 -4.4 % from the target after the search (`signoff sim`, schematic, extracted core). ota_lp's own bandwidth is far higher than OTA1's, so τ3 should need about 6 %, and the cause of the further 3 % in the transient fit of τ3 (its `fixed_k2` reads 0.956 against 0.972 from ota3_ac) is not found. The low-pass stage therefore takes five extra units. With the gaps read from the cal bench's tones, -1.4 to -2.1 % for τ2 at code 16, integ2 now takes four (`tau-ff-lowvdd.md`).

@@ -19,3 +19,8 @@ Together they put the worst stage 1.5 to 4 % below the target at ss_cold.
 The searches then ended at codes 15, 4 and 28, and at codes 4 and 5 over the eight ss_cold samples. The time-constant figures of these runs are withdrawn: the cal fit read τ1 low, so the shift of -1.5 % rests on figures that are not valid.
 
 `signoff run signoff/int1_core.toml` on the drawn core with 41 units ends in SIGNOFF PASS (DRC, LVS, extraction and core_ac).
+
+## Withdrawn
+
+The shift rested on the step fits, which read τ1 low. With the cal bench's tones, the searches with the shift ended about one code above the code nearest the target, so the divider is back at 0.8107 of vref (XRta 148 µm, XRtb 1995 µm), and the 41 fixed units stay (`tau-ff-lowvdd.md`).
+

@@ -23,3 +23,28 @@ The tone runs are `signoff sim signoff/dogla.toml cal --samples 0` at those corn
 ## Cause
 
 OTA1 is a folded cascode with an NMOS input pair. The loop runs its inputs at the summing level 0.26·PVDD, 0.93 V at PVDD 3.6 V, while the search ramps it at about 0.73 V. XMB6, the diode that biases the PMOS cascodes, was long and narrow, and its gate-source voltage grows at 85 °C. At ff, 85 °C and VDD 1.08 V it left the fold sources 0.33 V and put the fold nodes at 0.75 V, so the input pair at 0.93 V had 0.08 V across it and left saturation. OTA1's gain with the bias cell fell from 77.1 dB at 0.76 V to 61.9 dB at 0.93 V, and its unity-gain frequency from 18.2 to 11.2 MHz. τ1 carries OTA1's bandwidth term on its noise gain of 5.8, and the search, which reads the ramp at 0.73 V, does not see it grow.
+
+## Fix
+
+- XMB6 is 2.5 µm wide instead of 1.5 µm. Its lower gate-source voltage raises the PMOS cascode gates, so the fold sources keep 0.24 V at ff, 85 °C and VDD 1.08 V and the input pair 0.15 V at a 0.93 V input. At ss_cold the fold sources still keep 0.15 V. In a scratch deck of the schematic ota_int with the bias cell at that crossing, OTA1's gain is 79.5 dB at 0.76 V and 78.1 dB at 0.93 V, and its unity-gain frequency 17.8 and 17.7 MHz. At ss_cold and tt the unity-gain frequency falls by about 3 %. The drawn core takes the wider device in place, and `signoff run signoff/int1_core.toml` passed on it in a scratch clone.
+- The threshold divider is back at 0.8107 of vref. The shift of -1.5 % of `search-threshold-centring.md` was set from the step fits, and with the tones the searches ended about one code above the code nearest the target, with τ1 at +1.8 to +3.4 %.
+- integ2 takes four extra bank units instead of three. The tones put τ2 1.4 to 2.1 % below τ1 at code 16 at tt, ss_cold, ff_hot and ff_hot_lowvdd, about one unit.
+
+## Results
+
+Cal bench, `signoff sim signoff/dogla.toml cal` at tt, ss_cold (with its 8 samples) and ff_hot and `signoff sim crossings/dogla.toml cal` at the four crossings, schematic with the extracted core, on the working tree of this change.
+
+| run | code | τ1 | τ2 | τ3 |
+| --- | --- | --- | --- | --- |
+| tt | 13 | +0.03 % | -0.34 % | +0.54 % |
+| ss_cold | 3 | -0.01 % | -0.68 % | +0.37 % |
+| ss_cold, 8 samples | 3 or 4 | -0.78 to +2.47 % | -1.16 to +1.16 % | +0.33 to +2.46 % |
+| ff_hot | 27 | +0.99 % | +1.23 % | +1.86 % |
+| ff_hot_lowvdd (ff, 85 °C, VDD 1.08 V, PVDD 3.6 V) | 27 | +1.60 % | +1.27 % | +1.69 % |
+| ss_cold_hivdd (ss, -20 °C, VDD 1.32 V, PVDD 3.0 V) | 4 | +1.22 % | +1.17 % | +2.40 % |
+| ss_cold_fastpassives | 28 | +1.30 % | +0.88 % | +1.45 % |
+| ff_hot_slowpassives | 3 | +0.41 % | +0.91 % | +2.13 % |
+
+With XMB6 alone, the crossing gave τ1 +2.81 %, and the ss_cold samples τ3 up to +4.44 %, which missed tau_mc. With the divider put back as well, τ2 fell to -3.62 % at one ss_cold sample, which the fourth unit of integ2 took up.
+
+The codes moved down by one with the divider. ss_cold and its samples end at codes 3 and 4, at the three codes that cal_code_margin asks for, and ss_cold_fastpassives ends at 28 instead of 29.
