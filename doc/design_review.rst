@@ -295,12 +295,12 @@ A second reading of the same plan set the measured run costs against the bounds 
      - A bound in wall minutes on 8 cores says nothing about a machine with fewer cores. The 726 minutes that the clean-clone run of 2edea1d spent with the cores shared come to about 385 CPU-minutes on idle cores, more than 190 minutes on 2 cores.
      - serious
      - Every CI bound also caps the summed run-minutes: 450 once every run ends, 480 with the PVDD-good start, and 520 with the model, logic and flow. ci_budget stays listed until the 180 CPU-minutes are met.
-     - Open. The "all" line of the README's run table sums 595.6 run-minutes over 96 runs in the clean-clone run of 721f10f, the planted faults included, against the bound of 450, and ci_budget in ``signoff/pending`` carries both bounds.
+     - Open. The "all" line of the README's run table sums 510.3 run-minutes over 97 runs in the clean-clone run of b18469d, the planted faults included, against the bound of 450, and ci_budget in ``signoff/pending`` carries both bounds.
    * - 33
      - Bounds stated as minutes above the previous run depend on where the simulator's stops fall. Any netlist change moves a stop, and a run that used to stop early then runs to its end.
      - serious
      - Absolute bounds of 90, 95 and 105 minutes wall.
-     - Open. The README and ci_budget state the bound of 90 minutes wall against the 94 minutes of the clean-clone run of 721f10f. The soak decks now end a run by its count of time points rather than by the bench's time-out. The bounds of 95 and 105 minutes belong to the PVDD-good start and to the model, logic and flow, and are not stated yet.
+     - Open. The README and ci_budget state the bound of 90 minutes wall against the 79 minutes of the clean-clone run of b18469d. The soak decks now end a run by its count of time points rather than by the bench's time-out. The bounds of 95 and 105 minutes belong to the PVDD-good start and to the model, logic and flow, and are not stated yet.
    * - 34
      - A ramp at the running noise gain does not make the extra units of integ2 and lpf redundant. They correct OTA1's bandwidth term N/(ωu·R·C) between the stages (τ1/τ2 of 1.052 to 1.066 at one code), which every ramp of integrator 1 carries. Without them τ2 lands about 5 % and τ3 about 9 % below the target.
      - serious

@@ -54,28 +54,29 @@ The search logic `rtl/cal_sar.sv` runs in every transient through ngspice's d_co
 
 ## Results
 
-The figures below come from `.ci/run` of commit 721f10f on a clean clone (`signoff run`, SIGNOFF OPEN, with every failing row in `signoff/pending`), unless a row names another run. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. Every run of that CI ended, at every corner and sample, and the four planted faults were caught. Rows that are not met stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit b18469d on a clean clone (`signoff run`, SIGNOFF OPEN, with every failing row in `signoff/pending`), unless a row names another run. The first-integrator core is drawn and extracted (capacitance only) in every bench, and everything else is schematic. Every run of that CI ended, at every corner and sample, and the four planted faults were caught. The operating points of ota1_ac at ff_hot and of the transient start of cal sample 4 at ss_cold converged only through ngspice's transient fallback, which signoff notes; ota1_ac at ff_hot did not need it before XMB6 was widened, and both runs give figures in line with their neighbours. Rows that are not met stand in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.030 dB | | |
+| main_tt | loop gain error at 10 kHz, modulation 0.8 | ±0.5 dB | -0.026 dB | | |
 | no_skip | skipped pulses over 130 µs | 0 | 0 in 98 periods | 0 in 98 periods | 0 in 98 periods |
 | idd | VDD current over the window | 0.8 mA | 0.519 mA | | |
-| loop delay | comparator input crossing to `out` at half of pvdd, rising and falling, reported | | 14.8, 12.8 ns | 17.8, 15.0 ns | 13.0, 11.4 ns |
-| loop_points | time points a PWM period with the loop running (in the search) | 700 | 1,245 (432) | 1,259 (415) | 1,226 (428) |
-| psrr | 20 kHz ripple rejection, zero input | 26 dB | 37.75 dB | 32.67 dB | 38.34 dB |
-| tau | worst time-constant error after the search | ±4 % | withdrawn, the cal fit read τ1 low (code 14) | withdrawn (code 4) | withdrawn (code 28) |
-| tau_mc | the same over 8 samples at ss_cold | ±4 % | | withdrawn, the cal fit read τ1 low (code 4 or 5) | |
-| tau_uncal | error at the middle code | reported | +3.9 % | +20.5 % | -14.9 % |
-| cal_code_margin | distance of the code to the nearer end | 3 codes | 14 | 4 | 3 |
-| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -9.25 to +0.96 mV | |
-| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core, ideal 5 µA bias in place of the bias cell | 60 dB, 45°, 45° | 86.3 dB, 69.0°, 55.1° | 88.3 dB, 73.5°, 60.8° | 80.3 dB, 66.6°, 51.3° |
-| ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 72.4°, 63.0° | 78.4°, 68.5° | 67.8°, 58.9° |
+| loop delay | comparator input crossing to `out` at half of pvdd, rising and falling, reported | | 14.7, 12.8 ns | 17.5, 15.1 ns | 12.9, 11.4 ns |
+| loop_points | time points a PWM period with the loop running (in the search) | 700 | 1,245 (431) | 1,259 (418) | 1,227 (431) |
+| psrr | 20 kHz ripple rejection, zero input | 26 dB | 37.91 dB | 32.95 dB | 38.52 dB |
+| tau | worst error of τ1, τ2 and τ3 after the search, from the cal bench's tones | ±4 % | +0.54 % (code 13) | -0.68 % (code 3) | +1.86 % (code 27) |
+| tau_mc | the same over 8 samples at ss_cold | ±4 % | | -1.16 to +2.46 % (code 3 or 4) | |
+| tau_ff_lowvdd | the same at ff, 85 °C, VDD 1.08 V, PVDD 3.6 V | ±4 % | | | +1.69 % (code 27) |
+| tau_uncal | error at the middle code | reported | +3.9 % | +20.9 % | -14.8 % |
+| cal_code_margin | distance of the code to the nearer end, and over 8 samples at ss_cold | 3 codes | 13 | 3, 3 or 4 | 4 |
+| offset_mc | load offset, 8 samples at ss_cold | ±15 mV | | -7.89 to +2.11 mV | |
+| ota1_gain, ota1_pm, ota1_cm_pm | OTA1 gain and phase margins, extracted core, ideal 5 µA bias in place of the bias cell | 60 dB, 45°, 45° | 85.8 dB, 69.9°, 56.5° | 87.1 dB, 74.3°, 61.8° | 82.7 dB, 67.5°, 52.9° |
+| ota2_pm, ota2_cm_pm | second-integrator OTA phase margins | 45° | 73.0°, 63.9° | 78.8°, 69.1° | 68.6°, 60.1° |
 | ota3_pm, ota3_cm_pm | low-pass OTA phase margins | 45° | 77.1°, 71.8° | 78.8°, 78.4° | 76.0°, 63.2° |
 | calcmp_decisions | wrong calibration-comparator decisions, nominal | 0 | 0 | 0 | 0 |
 | calcmp_offset | trip point over 8 samples at tt | ±1.2 mV | -0.79 to +0.48 mV | | |
 | nopower_lv, nopower_load | lv node peak and load current, pvdd up and vdd absent | 1.65 V, 1 mA | 10 mV, 10 µA | 8 mV, 8.6 µA | 13 mV, 12 µA |
-| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.52 V, 3.6 µA | 1.53 V, 1.3 µA | 1.62 V (gate to bulk of the latch input PMOS of cal_cmp), 4.7 µA |
+| vddfirst_lv, vddfirst_load | lv device peak and load current, vdd up and pvdd absent | 1.65 V, 1 mA | 1.50 V, 3.6 µA | 1.52 V, 1.3 µA | 1.62 V (gate to bulk of the latch input PMOS of cal_cmp), 4.7 µA |
 | replica_skew | rising less falling delay from pwm_in to x | ±0.5 ns | | -0.23 ns (worst) | |
 | segments_drawn | delay of the drawn summing unit against 16 segments | ±5 % | -1.92 % | -1.91 % | -1.93 % |
 | driver_dead_rise, driver_dead_fall | dead time over ten input pulses | 3 to 8 ns | 5.59, 4.63 ns | 6.61, 5.30 ns | 4.73, 4.08 ns |
@@ -91,11 +92,11 @@ The figures below come from `.ci/run` of commit 721f10f on a clean clone (`signo
 
 Seed 1 of the soak benches ends at every corner. Of the 30 runs of `make soak` (seeds 1 to 5 of both benches at the three corners), two stop, power seed 3 at tt and at ss_cold (`doc/notes/power-soak.md`). The probe of `make probe` shows that such a stop lies in the simulator's Newton iteration, not in the circuit (`doc/notes/sim-newton-divergence.md`), and `soak_rate` in `signoff/pending` says so.
 
-The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners, the loop runs at the two supply crossings and the load offset over sixteen mismatch seeds at ss_cold. On the present netlist the loop ends at ss_cold_hivdd (no skipped pulse, -0.046 dB, 0.394 mA) and stops at ff_hot_lowvdd at 85.5 µs, and the worst load offset of the 14 seeds that end is -13.57 mV, inside the row but beyond the goal of ±12 mV because of OTA1's input offset (finding 25).
+The crossings of supply, temperature and passives are recorded in `doc/crossings.md`, which also holds the OTA margins at four more corners, the loop runs at the two supply crossings and the load offset over sixteen mismatch seeds at ss_cold. On the netlist of 7b68518, before XMB6 was widened, the threshold divider put back and integ2 given a fourth unit, the loop ended at ss_cold_hivdd (no skipped pulse, -0.046 dB, 0.394 mA) and stopped at ff_hot_lowvdd at 85.5 µs, and the worst load offset of the 14 seeds that ended was -13.57 mV, inside the row but beyond the goal of ±12 mV because of OTA1's input offset (finding 25). These were not run again. The cal and OTA benches at the four crossings were run on the present netlist (`doc/notes/tau-ff-lowvdd.md`).
 
 ### The drawn core
 
-`signoff run signoff/int1_core.toml` ends in SIGNOFF PASS in the clean-clone run of 721f10f, with DRC, LVS, extraction, its two rows and its planted fault passing. The figures of the core as recorded on commit 2edea1d: zero DRC errors, LVS matched on 231 devices and 14 ports, 3473 fF of extracted wiring capacitance, and an open-loop gain of 80.3 to 88.3 dB over the three corners on the extracted core (`core_ac`, with an ideal 5 µA bias in place of the bias cell, which gives more current at ff and 85 °C and a lower gain). Each cap_trim side now holds 41 fixed units in the same common-centroid array, and the cell stays 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
+`signoff run signoff/int1_core.toml` ends in SIGNOFF PASS in the clean-clone run of b18469d, with DRC (no marker), LVS (netgen: the circuits match uniquely, 113 devices after it merges fingers, 55 nets), extraction, its two rows and its planted fault passing. The core has 3473 fF of extracted wiring capacitance and an open-loop gain of 82.7 to 87.1 dB over the three corners on the extracted core (`core_ac`, with an ideal 5 µA bias in place of the bias cell, which gives more current at ff and 85 °C and a lower gain). XMB6, the bias diode of the PMOS cascodes, is 2.5 µm wide since the fault of `doc/notes/tau-ff-lowvdd.md`, and the layout takes it in place. Each cap_trim side holds 41 fixed units in the same common-centroid array, and the cell stays 387.5 by 507.3 µm (`doc/notes/int1_core-layout.md`, `doc/int1_core.png`).
 
 ## Run times
 
@@ -103,21 +104,21 @@ ngspice runs at reltol 1e-4 with gear integration. The cal, offset, vddfirst, lo
 
 | bench | runs | run minutes, sum | longest run, minutes |
 | --- | --- | --- | --- |
-| loop | 3 | 205.8 | 69.8 |
-| offset | 8 | 134.6 | 18.6 |
-| ripple | 3 | 111.1 | 37.4 |
-| cal | 11 | 58.9 | 5.9 |
-| stress | 1 | 28.7 | 28.7 |
-| calcmp | 11 | 13.7 | 1.3 |
-| vddfirst | 3 | 11.0 | 3.7 |
-| decide, power | 6 | 17.0 | 3.0 |
-| nopower, noise, bias, OTA, replica, segments, driver and pvdd_ok benches | 38 | 5.7 | 0.5 |
-| planted faults (calcmp twice, power, pvdd_ok) | 12 | 9.4 | 1.3 |
-| all | 96 | 595.6 | |
+| loop | 3 | 169.9 | 57.8 |
+| offset | 8 | 113.7 | 14.9 |
+| ripple | 3 | 87.3 | 29.7 |
+| cal | 12 | 69.5 | 6.4 |
+| stress | 1 | 22.5 | 22.5 |
+| calcmp | 11 | 10.6 | 1.0 |
+| vddfirst | 3 | 9.9 | 3.4 |
+| decide, power | 6 | 13.7 | 2.4 |
+| nopower, noise, bias, OTA, replica, segments, driver and pvdd_ok benches | 38 | 5.3 | 0.8 |
+| planted faults (calcmp twice, power, pvdd_ok) | 12 | 7.9 | 1.1 |
+| all | 97 | 510.3 | |
 
-The figures come from the clean-clone run of 721f10f, which had the machine's 8 cores to itself apart from one loop run of scratch work at nice 19. The dogla configuration took 94 minutes wall, of which the rows took 92 and the fault runs 2.4. The three loop runs started first and took 68 to 70 minutes each, but signoff started the stress run only after 63 minutes, behind the offset and cal runs, so the stress run set the wall time. The running loop takes 1,245, 1,259 and 1,226 time points a PWM period at tt, ss_cold and ff_hot, against 415 to 432 in the search, and the ripple, offset and stress runs take 1,215 to 1,351 (each bench prints `points_per_period` and `search_points_per_period`). The power path alone takes 884 to 915 a period in the power bench, and the step at its edges is held by the charge tolerance of the driver's small devices (`doc/notes/power-soak.md`). Both the budget of 180 CPU-minutes and 30 minutes wall and the interim bound of 450 run-minutes and 90 minutes wall are missed, and `ci_budget` and `loop_points` stay in `signoff/pending`.
+The figures come from the clean-clone run of b18469d, which had the machine's 8 cores to itself. The dogla configuration took 79 minutes wall, of which the rows took 77 and the fault runs 2.0. The three loop runs started first and took 56 to 58 minutes each, and signoff started the stress run after 54 minutes, so the stress run set the wall time. The cal bench runs to 43 µs with its two tones, against 29 µs with the step, and its twelfth run is the row tau_ff_lowvdd. The running loop takes 1,245, 1,259 and 1,227 time points a PWM period at tt, ss_cold and ff_hot, against 418 to 431 in the search, and the ripple, offset and stress runs take 1,215 to 1,334 (each bench prints `points_per_period` and `search_points_per_period`). The power path alone takes 884 to 915 a period in the power bench of 721f10f, and the step at its edges is held by the charge tolerance of the driver's small devices (`doc/notes/power-soak.md`). The interim bound of 90 minutes wall is met, but its 450 run-minutes and the budget of 180 CPU-minutes and 30 minutes wall are missed, and `ci_budget` and `loop_points` stay in `signoff/pending`.
 
-The clean-clone run of 2fafbfc, with the same circuits and benches but shared with up to ten scratch runs, took 100 minutes wall and 559 run-minutes, 16 minutes of the wall in the three power runs of the planted gate_drv fault, which reached their time-out. The soak decks now stop a run by its count of time points, and those runs end in 40 s each. The clean-clone run of d1607d7, before the soak benches, the new gate driver and the power stage level, took 77 minutes wall and 492 run-minutes.
+The clean-clone run of 721f10f, with the step fit in the cal bench and 11 cal runs, took 94 minutes wall and 595.6 run-minutes, with one loop run of scratch work at nice 19 beside it. The clean-clone run of 2fafbfc, with the same circuits and benches but shared with up to ten scratch runs, took 100 minutes wall and 559 run-minutes, 16 minutes of the wall in the three power runs of the planted gate_drv fault, which reached their time-out. The soak decks now stop a run by its count of time points, and those runs end in 40 s each. The clean-clone run of d1607d7, before the soak benches, the new gate driver and the power stage level, took 77 minutes wall and 492 run-minutes.
 
 The savings come from the two-period trials (the search ends at 19.7 µs instead of 26.3), the input held quiet through the search, the ripple period of 50 µs in place of a Hann window of 100 µs (`doc/notes/ripple-window.md`), KLU in the running benches, and benches that end with their last measurement.
 

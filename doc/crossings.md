@@ -1,6 +1,6 @@
 # Supply, temperature and passive crossings
 
-The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The block benches were run from the working tree of the branch `seeds` (commit bf264dc and later), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46. The cal, ota1_ac, ota2_ac and ota3_ac rows were run again on the working tree of the change that widened XMB6 in ota_int, put the threshold divider back and gave integ2 a fourth unit (`notes/tau-ff-lowvdd.md`); the other benches were not run again. The loop at the supply crossings and the offset seeds were run again on a clean clone of 7b68518, whose circuits and benches are those of 2fafbfc (the gate driver with slow turn-on and the segmented resistors of finding 19). The ripple bench was not run at the crossings.
+The shortest bench of each block runs at four crossings that the specification's ranges allow, and the whole loop runs at the two supply crossings. Both come from `make crossings`, outside CI. Every figure below is from the schematic with the first integrator core extracted (capacitance only). The block benches were run from the working tree of the branch `seeds` (commit bf264dc and later), whose `circuits/`, `benches/`, `rtl/`, `layout/` and `signoff/` are those of commit e34cd46. The cal, ota1_ac, ota2_ac and ota3_ac rows were run again on the circuits and benches of commit b18469d, which widened XMB6 in ota_int, put the threshold divider back and gave integ2 a fourth unit (`notes/tau-ff-lowvdd.md`); the other benches were not run again. The loop at the supply crossings and the offset seeds were run again on a clean clone of 7b68518, whose circuits and benches are those of 2fafbfc (the gate driver with slow turn-on and the segmented resistors of finding 19). The ripple bench was not run at the crossings.
 
 | crossing | process | temp | VDD | PVDD | resistors and capacitors |
 | --- | --- | --- | --- | --- | --- |

@@ -18,7 +18,7 @@ The cal bench now reads each stage from two tones on x and out once the summing 
 | ff_hot, 28 | +2.10 %, +1.20 %, +3.50 %, 0.9733 | +2.10 %, +1.21 %, +3.28 %, 0.9724 |
 | ff_hot, VDD 1.08 V, 28 | +6.44 %, +1.28 %, +3.05 %, 0.9665 | +6.47 %, +1.27 %, +3.06 %, 0.9667 |
 
-The tone runs are `signoff sim signoff/dogla.toml cal --samples 0` at those corners on the working tree of this change. The AC gains of τ1 were flat within 0.3 point from 10 to 200 kHz.
+The tone runs are `signoff sim signoff/dogla.toml cal --samples 0` at those corners on the circuits of commit 470b8c8, before the fix below. The AC gains of τ1 were flat within 0.3 point from 10 to 200 kHz.
 
 ## Cause
 
@@ -32,7 +32,7 @@ OTA1 is a folded cascode with an NMOS input pair. The loop runs its inputs at th
 
 ## Results
 
-Cal bench, `signoff sim signoff/dogla.toml cal` at tt, ss_cold (with its 8 samples) and ff_hot and `signoff sim crossings/dogla.toml cal` at the four crossings, schematic with the extracted core, on the working tree of this change.
+Cal bench, `signoff sim signoff/dogla.toml cal` at tt, ss_cold (with its 8 samples) and ff_hot and `signoff sim crossings/dogla.toml cal` at the four crossings, schematic with the extracted core, on the circuits and benches of commit b18469d. Its clean-clone CI gave the same worst figures at tt, ss_cold and ff_hot, -1.16 to +2.46 % over the samples and +1.69 % in row tau_ff_lowvdd.
 
 | run | code | τ1 | τ2 | τ3 |
 | --- | --- | --- | --- | --- |
