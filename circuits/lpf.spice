@@ -10,14 +10,14 @@ XCAPN outn sp b0 b1 b2 b3 b4 vdd vss cap_trim
 XCAPP outp sn b0 b1 b2 b3 b4 vdd vss cap_trim
 * Five bank units more than integrator 1 on each side. OTA1's finite bandwidth on its
 * noise gain of 5.8 makes tau1 run 5 to 7 % above R*C, and the shared code trims tau1.
-* With three units tau3 still came out 4.3 % short of tau1 at the fixed code in the cal
-* bench at tt, so the low-pass stage takes two more.
-XCEN0 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, 5 units are 8.5 % of the 59 at the middle code
+* The low-pass stage takes one more than integ2: with five, the cal bench's tones put tau3
+* 0.0 to 1.5 % above tau1 at code 16 at every corner and crossing.
+XCEN0 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, 5 units are 8.8 % of the 57 at the middle code
 XCEN1 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above
 XCEN2 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above
 XCEN3 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above
 XCEN4 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above
-XCEP0 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, 5 units are 8.5 % of the 59 at the middle code
+XCEP0 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, 5 units are 8.8 % of the 57 at the middle code
 XCEP1 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, as above
 XCEP2 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, as above
 XCEP3 outp sn cap_cmim w=10.6u l=10.6u ; bank unit, as above
