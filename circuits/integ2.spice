@@ -10,6 +10,7 @@ XCAPN outn sp b0 b1 b2 b3 b4 vdd vss cap_trim
 XCAPP outp sn b0 b1 b2 b3 b4 vdd vss cap_trim
 * Four bank units more than integrator 1 on each side. OTA1's finite bandwidth on its
 * noise gain of 5.8 makes tau1 run 5 to 7 % above R*C, and the shared code trims tau1.
+* With three, the cal bench's tones put tau2 1.4 to 2.1 % below tau1 at code 16, about a unit.
 XCEN0 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, 4 units are 7.0 % of the 57 at the middle code
 XCEN1 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above
 XCEN2 outn sp cap_cmim w=10.6u l=10.6u ; bank unit, as above

@@ -227,12 +227,9 @@ def gate_gap(time, gn, gp, pvdd, threshold=0.7):
 
 def tone_fit(time, values, frequency, start, stop, harmonics=3):
     """Least-squares amplitude of each harmonic of frequency, with a DC term."""
-    grid, samples = uniform(time, values, start, stop)
-    columns = [np.ones_like(grid)]
-    for k in range(1, harmonics + 1):
-        columns += [np.cos(2 * math.pi * k * frequency * grid), np.sin(2 * math.pi * k * frequency * grid)]
-    solution, *_ = np.linalg.lstsq(np.array(columns).T, samples, rcond=None)
-    return [math.hypot(solution[2 * k - 1], solution[2 * k]) for k in range(1, harmonics + 1)]
+    harmonic = [k * frequency for k in range(1, harmonics + 1)]
+    phasors, _ = tone_phasors(time, values, harmonic, start, stop, order=0, points=1 << 15)
+    return [abs(phasor) for phasor in phasors]
 
 
 def hann_tone(time, values, frequency, start, stop):

@@ -151,6 +151,8 @@ def stage_tones(time, v, error):
     p2, _ = measure.tone_phasors(time, v2, TONES, start, stop, order=2)
     residual = lambda decay: measure.tone_phasors(time, v3, TONES, start, stop, order=1, decay=decay)[1]
     coarse = min(LOW_PASS_DECAYS, key=residual)
+    if coarse in (LOW_PASS_DECAYS[0], LOW_PASS_DECAYS[-1]):
+        raise measure.MeasureError(f"the low-pass transient fits best at the end of the decays searched, {coarse:g} s")
     step = LOW_PASS_DECAYS[1] - LOW_PASS_DECAYS[0]
     best = min(np.linspace(coarse - step, coarse + step, 21), key=residual)
     p3, _ = measure.tone_phasors(time, v3, TONES, start, stop, order=1, decay=best)

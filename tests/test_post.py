@@ -399,6 +399,13 @@ def test_cal_rejects_ramps_at_the_wrong_spacing(tmp_path, cal_grid):
         post.cal(tmp_path, VDD)
 
 
+def test_cal_rejects_a_low_pass_decay_outside_the_search(tmp_path, cal_grid):
+    main = (3.25e-6, 3.10e-6, 1.2e-6, 0.95)
+    write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, main, FIXED, 3.0e-6))
+    with pytest.raises(MeasureError, match="end of the decays"):
+        post.cal(tmp_path, VDD)
+
+
 def test_cal_needs_the_tones(tmp_path, cal_grid):
     write(tmp_path / "cal.txt", cal_grid, cal_waves(cal_grid, MAIN, FIXED, 3.0e-6, amplitude=0.0))
     with pytest.raises(MeasureError, match="tones"):
